@@ -1,0 +1,31 @@
+# DAMSEL build and checks
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup test doubler signoff startup crossings clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# Run the whole doubler at typical and print its figures
+doubler: setup
+	signoff sim signoff/damsel.toml func --corner tt
+	signoff sim signoff/damsel.toml spur --corner tt
+
+signoff: setup
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# Start the delay loop from each end of ctl2 at the slowest and fastest cells
+startup: setup
+	mkdir -p build/records
+	bash tests/startup.sh | tee build/records/startup.txt
+
+clean:
+	rm -rf build

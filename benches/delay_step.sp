@@ -1,0 +1,28 @@
+DAMSEL delay loop step bench
+.include $ROOT/spice/duty_loop.spice
+.include $ROOT/spice/delay_loop.spice
+.include $ROOT/spice/damsel.spice
+.include $ROOT/benches/harness.inc
+.param fin=200e6 amp=0.4 ten=5n
+.param fafter={fin < 160e6 ? fin*1.05 : fin/1.05}
+.param tstep={ten + 0.8u}
+.param tstop={tstep + 0.8u}
+.csparam fafter={fafter}
+.csparam tstep={tstep}
+.csparam tstop={tstop}
+
+* sine whose period steps 5 percent toward the band centre, phase continuous
+Bsource source 0 v = {amp}*sin(2*pi*({fin}*min(time, {tstep}) + {fafter}*max(time - {tstep}, 0)))
+
+.control
+set num_threads=1
+save v(xdut.ctl2)
+tran 2p $&tstop 0 50p
+wrdata wave.txt v(xdut.ctl2)
+let period = 1/fafter
+echo "period $&period" > params.txt
+echo "tstep $&tstep" >> params.txt
+echo "tstop $&tstop" >> params.txt
+echo "window 100e-9" >> params.txt
+.endc
+.end

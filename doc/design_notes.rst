@@ -1,0 +1,117 @@
+Design notes
+============
+
+Each design failure met while building DAMSEL is kept here with its cause and
+fix. Figures come from schematic simulations at the corner named.
+
+Limiter
+-------
+
+Stage 1 duty at 53.5%
+   With an nfet_01v8 input pair of w=10 biased at 0.6 vdd, the stage 1 tail
+   node sat at 0.14 V for one half-cycle, so the two half-periods differed.
+   The input pair is now nfet_01v8_lvt w=40 l=0.35 and its bias sits at
+   0.7 vdd.
+
+Lopsided trim range
+   At ctl1 = ref1 - 0.3 V, with ref1 at vdd - 0.8 V, the trim pair's tail sat
+   at 0.16 V and one direction of the range was short. An lvt trim pair of
+   w=40 restores most of it. Full symmetry is not reachable with ref1 that
+   low.
+
+Edges lost at ss and 200 MHz
+   A fully steered trim pair pushed stage 1's offset beyond the amplitude that
+   stage 1 reaches in half a period (time constant 1.6 ns against 2.5 ns), so
+   edges vanished at ref1 + 0.3 V. The trim tail is now split by a 1.15 kohm
+   res_high_po between the two sources. The injected offset then scales with
+   1/R, which gives more range at ff and -40 C and less at ss and 100 C, as
+   the two band ends need.
+
+Stage 1 too fast at ff and -40 C
+   With 30 by 30 um MIM loads the first-stage time constant was 0.78 ns
+   against the 0.85 ns floor. The MIMs are now 33 by 33 um, which gives
+   0.93 ns.
+
+XOR and output buffer
+---------------------
+
+Upper quad not fully switched
+   At w=20 the XOR's swing was 0.18 V with 30 mV lost at the high level. The
+   quad is now w=60.
+
+Converter dead at ss_cold
+   Two nfet_01v8 level shifts in front of the CML-to-CMOS converter left its
+   tail without headroom. The shifter and pair are now nfet_01v8_lvt with
+   body on source.
+
+Output swing 0.22 V
+   The w=10 output pair did not switch fully on the XOR's 0.25 V. It is now
+   w=30 with 550 ohm loads.
+
+XOR tail at 0.11 to 0.17 V at ss_cold
+   Two lvt gate-source drops, with a threshold near 0.6 V at ss and -40 C,
+   left too little at B's crossing. The followers now run at 25 uA in weak
+   inversion (w=80), the lower pair is w=260, and 1.2 pF MIMs bypass the
+   followers, which gives 0.205 V. The slow follower recovery lowers the XOR
+   swing at ff_hot to 0.18 V and adds part of the A to B skew.
+
+Loops, ota and bias
+-------------------
+
+Zero offset in the mismatch runs
+   Device sizes written as brace expressions (``w={wi}``) gave every device
+   the same mismatch draw, so the ota's offset read exactly zero. Every
+   matched device now carries literal sizes.
+
+Low balanced ota output
+   A pfet_01v8 mirror needs 1.2 to 1.3 V of source-gate voltage at 10 uA,
+   which left the balanced output at 0.33 V at ss_cold. An lvt mirror raises
+   it to 0.61 V.
+
+Extra phase lag in the ota
+   A 16/8 mirror with long input devices added 20 degrees of lag at 3 MHz.
+   A 12/6 mirror adds 14 degrees, at some cost in offset (an 8/4 mirror
+   reached 2 mV at 3 sigma).
+
+Sense network impedance
+   The ota's 1.56 pF input capacitance makes a second pole with the sensing
+   filter's resistance, and that pole dominated the phase. The networks are
+   now a few kohm, which costs current (about 120 uA in the delay loop's
+   networks at tt).
+
+Slow trim reference
+   A whole replica ota with tied inputs swung ref1 to 2.3 V and then 0.3 V at
+   enable, and its 1 Mohm output took about 0.8 us to recover. ref1 now comes
+   from half an ota (one input device and the lvt diode) whose gate sits on
+   the dividers' common mode.
+
+Preset switch off while disabled
+   With the tails off, ctl1 and ref1 float near vdd, so the nfet preset switch
+   had about 0.3 V of gate drive. A 92 kohm path, switched by preset, now
+   holds ref1 near its working level while the doubler is disabled.
+
+Delay reference kicked at turn-on
+   With a 25 kohm and 10 pF reference divider, the ota's turn-on coupled into
+   the reference, which took 250 ns to recover, and settling at ss_cold took
+   850 ns. A 16 kohm divider with 0.9 pF fixed it.
+
+Delay loop ripple
+   The first sensing filter left 110 mV of 250 MHz at the ota input and
+   1.37 mV on ctl2. A larger first capacitor and second resistor, within the
+   phase budget, bring it to 1.03 mV at ff_hot.
+
+Whole doubler
+-------------
+
+Limiter duty held at 48.9% instead of 50%
+   The duty loop first sensed the limiter's own outputs. Their two levels
+   shift with the trim (the differential plateaus were +0.633 and -0.605 V at
+   tt and 200 MHz), so equal averages meant a crossing duty of 49.1%. The
+   loop now senses the first chain cell, whose levels stay symmetric, and the
+   limiter settles within 0.2% of 50%.
+
+Output duty held at 51.5%
+   The CMOS output driver (pfet w=4, nfet w=2) sagged 37 mV below vdd under
+   the delay loop's 7 kohm sense resistor, and its rising edge took 81 ps
+   against 48 ps falling. The sensed average then sat below the crossing duty.
+   The driver is now pfet w=16 and nfet w=6, and the output settles at 50.4%.

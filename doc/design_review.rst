@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it,
+by reading and hand calculation only. Each finding below was worked as a
+concrete failing case. The fix is now part of the architecture, and the last
+column names the row, bench or run that covers it. A second review of the plan
+added the cases numbered R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - serious
+     - An interpolator that blends only taps 2 and 6 crosses on the slow tail
+       of the first edge. Its slope at lock falls to 0.1 to 0.4 of a chain
+       cell's, so mismatch, jitter and the delay loop's gain all get worse.
+     - Five input pairs on taps 2 to 6, with steering thresholds on ctl2 so
+       that only adjacent taps share the tail.
+     - ``lock_slope`` (own row, at least 0.7) and ``interpolator_monotonic``
+       from the delay bench at every corner; ``fin_spur``, ``added_jitter``,
+       ``delay_loop_overshoot``, ``output_duty``
+   * - DR-2
+     - serious
+     - With the followers' gates taken at vdd instead of vdd - Vsw/2, and with
+       body effect, the XOR tail gets 0.05 to 0.1 V at ss_cold.
+     - Budget at the crossing, followers and lower pair in isolated p-wells
+       with body tied to source, about 0.3 V swing at B.
+     - ``xor_tail_headroom``: least tail voltage over a whole cycle, every
+       corner
+   * - DR-3
+     - serious
+     - res_high_po's positive temperature coefficient puts the slowest cell at
+       ss and 100 C and the fastest at ff and -40 C, outside the CI corners,
+       where the old window failed.
+     - Window 342 to 600 ps with 50 ps of skew margin at each end, d centred
+       near 460 ps, MIM about 60% of the node capacitance.
+     - ``delay_low_end``, ``delay_high_end``, ``edge_range`` and ``f4_spur``
+       at -40 and 100 C of every corner
+   * - DR-4
+     - serious
+     - From a tap-2 preset at ff_hot and 125 MHz the delay loop slews for 1.0
+       to 1.7 us and misses ``output_duty`` at 1 us.
+     - Five-input interpolator, loop poles placed from the highest
+       unity-gain frequency, delay preset at tap 3.
+     - ``output_duty`` at every corner; ``make startup`` starts the loop from
+       each end of ctl2 at the slowest and fastest cells
+   * - DR-5
+     - minor
+     - The duty loop's budget left out the level-shift divider mismatch and
+       the ota's finite gain over corners.
+     - Limiter swing at least 0.5 V, matched dividers, ota offset 1.5 mV,
+       trim reference from a replica of the ota's balanced output.
+     - ``limiter_duty`` at every corner; ``fin_spur`` with mismatch
+   * - DR-6
+     - minor
+     - The limiter's 0.8 ns first-stage time constant falls to 0.62 ns at
+       ff_hot, short of the edge range at 125 MHz.
+     - Time constant at least 0.85 ns at ff and -40 C.
+     - ``edge_range`` at both temperature ends of every corner
+   * - DR-7
+     - minor
+     - A 5% period step up from 125 MHz can leave the lock range at ff_hot.
+     - The period step goes toward the band centre.
+     - ``delay_loop_overshoot``
+   * - DR-8
+     - minor
+     - The jitter budget had no entry for the loops' own noise.
+     - 150 fs allocated, and the jitter bench counts the duty and delay
+       loops' devices where their noise reaches the signal path.
+     - ``added_jitter`` at tt and ss_cold
+   * - DR-9
+     - minor
+     - The f_in spur budget used 2 delta for the duty term.
+     - Budget with -20 log10(pi (1.41 delta + w)).
+     - Tests of the spur measurement on pulse trains of known alternation in
+       both signs and on a clock of known duty error through an XOR
+   * - DR-10
+     - minor
+     - The 4 f_in budget assumed a 5 mV ota offset against a 2 mV target.
+     - One ota target, 1.5 mV.
+     - ``f4_spur``, ``output_duty``
+   * - DR-11
+     - minor
+     - The delay window kept nothing for the XOR's A to B skew or the
+       converter's duty distortion.
+     - 50 ps kept at each end of the window.
+     - ``delay_low_end``, ``delay_high_end``, ``f4_spur``
+   * - DR-12
+     - minor
+     - The current budget left out the sense dividers, and a next-stage load
+       on the measured supply would add 0.5 to 1 mA.
+     - Dividers counted; every bench runs its next-stage loads from a supply
+       of their own.
+     - ``supply_current``
+   * - DR-13
+     - minor
+     - About 107 closed-loop runs at an unmeasured 2 minutes each overrun the
+       CI budget.
+     - Separate step benches, one closed-loop run timed at ss_cold before the
+       benches were fixed, faults on rows with few runs.
+     - CPU time of each bench and CI wall time in the README
+   * - R2-1
+     - serious
+     - The routing between the interpolators, the XOR and the output buffer
+       lies outside every LVS and extraction if each drawn cell is checked
+       alone. Swapped B wires would turn the XOR into an XNOR and make the
+       delay loop's feedback positive, with every cell still passing.
+     - The drawn core is one cell holding both interpolators, the XOR, the
+       output buffer and their routing, checked by DRC, LVS and extraction
+       as a whole, and its extracted netlist is used in the top-level rows.
+     - Not built yet: listed as ``core_layout`` in the pending list
+   * - R2-2
+     - serious
+     - The model carries the limiter offset, one delay curve and the loop
+       gains, but no pulse-width alternation w, which sets the f_in spur once
+       the duty loop has removed delta. A sample with w at 0.4% gives 35 dBc
+       on transistors and 47 dBc in the model.
+     - Block runs supply separate rising- and falling-edge delays for both
+       paths and the duty loop's offset, with each block device carrying the
+       mismatch values of the whole-circuit sample.
+     - Not built yet: listed as ``model`` in the pending list

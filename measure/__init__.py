@@ -1,0 +1,1 @@
+"""DAMSEL waveform measurements."""

@@ -1,0 +1,55 @@
+* DAMSEL limiter
+
+.subckt limiter in ctl1 ref1 outp outn nbias vdd vss
+
+* Bias input common mode
+* 0.7 vdd at 36 uA
+XRtop vdd mid vss sky130_fd_pr__res_high_po w=1 l=45.5
+XRbottom mid vss vss sky130_fd_pr__res_high_po w=1 l=106.5
+* 2 pF decoupling
+XCmid mid vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* Couple clock input
+* 20 ns coupling time constant
+XCcouple in gate sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XRgate mid gate vss sky130_fd_pr__res_high_po w=1 l=60.4
+
+* Amplify in stage 1
+* full switching at 200 mV, low Vgs keeps the tail in saturation
+Xin1 first_n gate tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xin2 first_p mid tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 0.7 mA
+Xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Load stage 1
+* 640 ohm, 0.45 V swing
+XRload1p vdd first_p vss sky130_fd_pr__res_high_po w=2 l=2.7
+XRload1n vdd first_n vss sky130_fd_pr__res_high_po w=2 l=2.7
+* 1.2 ns at tt, 0.9 ns at ff and -40 C
+XCload1p first_p vdd sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+XCload1n first_n vdd sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+
+* Steer trim current
+* Degenerate the trim pair with res_high_po: the move then scales with 1/R, which offsets the slower stage 1 at ss and 100 C.
+* lvt for headroom at ref1 near vdd - 0.8 V
+Xtrim1 first_n ctl1 trim_source1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xtrim2 first_p ref1 trim_source2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 1.15 kohm, about 0.45 mA moved at 0.3 V
+XRtrim trim_source1 trim_source2 vss sky130_fd_pr__res_high_po w=1 l=2.35
+* 2 x 0.3 mA
+Xtail2a trim_source1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail2b trim_source2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Amplify in stage 2
+* full switching on a fully trimmed stage 1
+Xout1 outn first_p tail3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xout2 outp first_n tail3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 1 mA
+Xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Load stage 2
+* 750 ohm, 0.75 V swing
+XRload2p vdd outp vss sky130_fd_pr__res_high_po w=2 l=3.38
+XRload2n vdd outn vss sky130_fd_pr__res_high_po w=2 l=3.38
+
+.ends limiter

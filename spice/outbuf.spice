@@ -1,0 +1,54 @@
+* DAMSEL output buffer
+
+.subckt outbuf inp inn run outp outn out_cmos nbias vdd vss
+
+* Drive CML output
+* full switching at 0.25 V swing
+Xdrivep outn inp drive_tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+Xdriven outp inn drive_tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 1 mA
+Xdrive_tail drive_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 550 ohm, 0.55 V swing
+XRloadp vdd outp vss sky130_fd_pr__res_high_po w=2 l=2.15
+XRloadn vdd outn vss sky130_fd_pr__res_high_po w=2 l=2.15
+
+* Shift converter input down
+* Keep the shift to one low Vgs, or the converter tail runs out of headroom at ss and -40 C.
+* lvt in isolated p-wells, bodies on sources
+Xshiftp vdd inp shiftp shiftp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xshiftn vdd inn shiftn shiftn sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 0.1 mA
+Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Convert to single ended
+* lvt for tail headroom
+Xconvp mirror shiftp convert_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xconvn convert shiftn convert_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 0.4 mA
+Xconvert_tail convert_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.2 mA each at low Vsg
+Xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xmirror_out convert mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Square up
+* threshold near the middle of the converter's swing
+Xinvert1n square1 convert vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinvert1p square1 convert vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinvert2n square2 square1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinvert2p square2 square1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Gate with run
+* NAND sized as the inverters
+Xgate_data_n gated square2 stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgate_run_n stack run vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgate_data_p gated square2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xgate_run_p gated run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Drive CMOS output
+* The delay loop senses this pin through 7 kohm, so both levels must stay within a few mV of the rails
+* and the two edges must match, or the sensed average no longer equals the duty.
+Xdriver_n out_cmos gated vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdriver_p out_cmos gated vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+.ends outbuf

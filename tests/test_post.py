@@ -1,0 +1,101 @@
+"""Tests of the bench figures read from deck output"""
+
+import numpy as np
+import pytest
+
+from measure import post
+from measure.waveform import MeasureError
+from tests.test_waveform import FIN, PERIOD, doubled, pulses
+
+
+def write(folder, params, columns):
+    (folder / "params.txt").write_text("".join(f"{k} {v}\n" for k, v in params.items()))
+    time = columns[0]
+    rows = np.column_stack([x for column in columns[1:] for x in (time, column)])
+    np.savetxt(folder / "wave.txt", rows)
+
+
+def figures(result):
+    named = {}
+    for name, value in result:
+        named.setdefault(name, []).append(value)
+    return named
+
+
+def test_func_counts_both_outputs(tmp_path):
+    time, cmos = pulses(doubled(PERIOD / 4, PERIOD / 4, 24), 24 * PERIOD, high=1.8)
+    outd = (cmos / 1.8 - 0.5) * 0.6
+    write(tmp_path, {"fin": FIN, "vdd": 1.8, "tstop": 23 * PERIOD, "count": 20,
+                     "cml_swing": 0.2}, [time, outd, cmos])
+    named = figures(post.func(str(tmp_path)))
+    assert named["cycle_ratio"] == [2.0, 2.0]
+
+
+def test_func_reports_missing_cycles_on_one_output(tmp_path):
+    time, cmos = pulses(doubled(PERIOD / 4, PERIOD / 4, 24), 24 * PERIOD, high=1.8)
+    # the CML output follows the input frequency only
+    _, slow = pulses([(0.1e-9 + k * PERIOD, 0.1e-9 + (k + 0.5) * PERIOD) for k in range(24)],
+                     24 * PERIOD)
+    outd = (slow - 0.5) * 0.6
+    write(tmp_path, {"fin": FIN, "vdd": 1.8, "tstop": 23 * PERIOD, "count": 20,
+                     "cml_swing": 0.2}, [time, outd, cmos])
+    named = figures(post.func(str(tmp_path)))
+    assert named["cml_cycle_ratio"] == [1.0]
+    assert named["cmos_cycle_ratio"] == [2.0]
+
+
+@pytest.mark.parametrize("worse", ["cml", "cmos"])
+def test_spur_takes_worse_output(tmp_path, worse):
+    width = PERIOD / 4
+    time, clean = pulses(doubled(width, width, 20), 20 * PERIOD)
+    _, bent = pulses(doubled(width + 0.01 * PERIOD, width - 0.01 * PERIOD, 20), 20 * PERIOD)
+    cml, cmos = (bent, clean) if worse == "cml" else (clean, bent)
+    write(tmp_path, {"fin": FIN, "tstop": 18 * PERIOD, "count": 16},
+          [time, (cml - 0.5) * 0.6, cmos * 1.8])
+    named = figures(post.spur(str(tmp_path)))
+    assert named["fin_dbc"][0] == pytest.approx(-20 * np.log10(np.pi * 0.02), abs=0.3)
+    assert named[f"{worse}_fin_dbc"][0] == named["fin_dbc"][0]
+
+
+def test_settle_duty_errors(tmp_path):
+    time, limiter = pulses([(0.1e-9 + k * PERIOD, 0.1e-9 + (k + 0.504) * PERIOD)
+                            for k in range(12)], 12 * PERIOD, low=-0.5, high=0.5)
+    _, cmos = pulses(doubled(0.49 * PERIOD / 2, 0.49 * PERIOD / 2, 12), 12 * PERIOD, high=1.8)
+    write(tmp_path, {"fin": FIN, "vdd": 1.8, "tstop": 11 * PERIOD, "count": 8},
+          [time, limiter, cmos])
+    named = figures(post.settle(str(tmp_path)))
+    assert named["limiter_duty_error_pct"][0] == pytest.approx(0.4, abs=0.01)
+    assert named["output_duty_error_pct"][0] == pytest.approx(1.0, abs=0.01)
+
+
+def test_supply_mean_current(tmp_path):
+    time = np.linspace(0, 20 * PERIOD, 4001)
+    current = -12e-3 - 3e-3 * np.sin(2 * np.pi * FIN * time)
+    write(tmp_path, {"fin": FIN, "tstop": 20 * PERIOD, "count": 16}, [time, current])
+    assert post.supply(str(tmp_path)) == [("idd_ma", pytest.approx(12.0, abs=1e-3))]
+
+
+def test_missing_params_fail(tmp_path):
+    time = np.linspace(0, 20 * PERIOD, 401)
+    write(tmp_path, {"fin": FIN, "count": 16}, [time, time * 0])
+    with pytest.raises(MeasureError):
+        post.supply(str(tmp_path))
+
+
+def test_garbled_params_fail(tmp_path):
+    (tmp_path / "params.txt").write_text("fin 2e8\ncount sixteen\n")
+    with pytest.raises(MeasureError):
+        post.read_params(str(tmp_path))
+
+
+def test_missing_wave_fails(tmp_path):
+    (tmp_path / "params.txt").write_text("fin 2e8\ntstop 1e-7\ncount 16\n")
+    with pytest.raises(MeasureError):
+        post.supply(str(tmp_path))
+
+
+def test_main_exits_nonzero_on_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "spur"]) == 1
+    assert "measure error" in capsys.readouterr().err
+    assert post.main(["post", "nobench"]) == 2
