@@ -5,7 +5,6 @@
 .param period={1/fin}
 .param amplitude=0.6
 .csparam fin={fin}
-.csparam vref={vdd-0.8}
 
 * Supplies and bias
 Vdd vdd 0 {vdd}
@@ -19,9 +18,11 @@ Vclock source 0 PWL(0 0 0.1n {amplitude} {period/2-0.1n} {amplitude} {period/2+0
 + {period-0.1n} {-amplitude} {period+0.1n} {amplitude}) r=0.1n
 Rsource source clk_in 50
 
-* Set trim inputs
-Vref ref1 0 {vdd-0.8}
-Vctl ctl1 0 {vdd-0.8}
+* Take ref1 from the duty loop's replica
+.include $ROOT/spice/duty_loop.spice
+Vsense sense 0 {vdd-0.25}
+Xloop sense sense loop_ctl1 ref1 0 nbias vdd 0 duty_loop
+Vtrim ctl1 ref1 0
 
 Xlimiter clk_in ctl1 ref1 outp outn nbias vdd 0 limiter
 
@@ -58,8 +59,7 @@ let settle = 7*period
 
 * Run trim at centre and both ends
 foreach offset 0 0.3 -0.3
-  let vc = vref + $offset
-  alter vctl dc = $&vc
+  alter vtrim dc = $offset
   tran $&tstep $&tstop 0 $&tstep
   let output = v(outp) - v(outn)
   let rising = -1

@@ -59,17 +59,22 @@ def duty(time, value, level, start, stop):
 
 
 def cycles(time, value, low, high, start, stop):
-    """Full-swing cycles: moves from below low to above high inside the window."""
+    """Full-swing cycles: moves from below low to above high that complete in [start, stop).
+
+    The state is followed from the start of the trace, so a window that opens
+    mid-edge neither loses nor gains a cycle.
+    """
     if not low < high:
         raise MeasureError("low threshold must lie below the high one")
-    inside = (time >= start) & (time <= stop)
     state = None
     count = 0
-    for v in value[inside]:
+    for t, v in zip(time, value):
+        if t >= stop:
+            break
         if v < low:
             state = "low"
         elif v > high:
-            if state == "low":
+            if state == "low" and t >= start:
                 count += 1
             state = "high"
     return count

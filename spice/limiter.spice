@@ -29,16 +29,24 @@ XRload1n vdd first_n vss sky130_fd_pr__res_high_po w=2 l=2.7
 XCload1p first_p vdd sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 XCload1n first_n vdd sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
+* Lift trim inputs
+* The ota's balanced output, and so ref1, falls to about 0.63 V at ss and -40 C, which starved the trim
+* pair's tails. Matched PMOS followers lift ctl1 and ref1 by one source-gate drop.
+Xlift1 lift1 ctl1 vss lift1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlift2 lift2 ref1 vss lift2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 10 uA each
+XRlift1 vdd lift1 vss sky130_fd_pr__res_high_po w=1 l=135
+XRlift2 vdd lift2 vss sky130_fd_pr__res_high_po w=1 l=135
+
 * Steer trim current
 * Degenerate the trim pair with res_high_po: the move then scales with 1/R, which offsets the slower stage 1 at ss and 100 C.
-* lvt for headroom at ref1 near vdd - 0.8 V
-Xtrim1 first_n ctl1 trim_source1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xtrim2 first_p ref1 trim_source2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 1.15 kohm, about 0.45 mA moved at 0.3 V
-XRtrim trim_source1 trim_source2 vss sky130_fd_pr__res_high_po w=1 l=2.35
-* 2 x 0.3 mA
-Xtail2a trim_source1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail2b trim_source2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtrim1 first_n lift1 trim_source1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xtrim2 first_p lift2 trim_source2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 0.7 kohm, about 0.65 mA moved at 0.3 V
+XRtrim trim_source1 trim_source2 vss sky130_fd_pr__res_high_po w=1 l=1.0
+* 2 x 0.4 mA
+Xtail2a trim_source1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail2b trim_source2 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Amplify in stage 2
 * full switching on a fully trimmed stage 1

@@ -78,6 +78,14 @@ def test_cycles_counts_doubled_output():
     assert waveform.cycles(time, value, 0.1, 0.9, 0, 20 * PERIOD) == 40
 
 
+@pytest.mark.parametrize("shift", [-3e-12, 0.0, 3e-12])
+def test_cycles_window_on_an_edge(shift):
+    time, value = pulses(doubled(PERIOD / 4, PERIOD / 4, 24), 24 * PERIOD)
+    # the window opens on a rising edge
+    start = 0.1e-9 + 2 * PERIOD + shift
+    assert waveform.cycles(time, value, 0.1, 0.9, start, start + 20 * PERIOD) == 40
+
+
 def test_cycles_skips_runt():
     edges = doubled(PERIOD / 4, PERIOD / 4, 10)
     time, value = pulses(edges, 10 * PERIOD)
