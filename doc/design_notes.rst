@@ -115,3 +115,29 @@ Output duty held at 51.5%
    the delay loop's 7 kohm sense resistor, and its rising edge took 81 ps
    against 48 ps falling. The sensed average then sat below the crossing duty.
    The driver is now pfet w=16 and nfet w=6, and the output settles at 50.4%.
+
+Trim range short at ss and -40 C
+   The ota's balanced output, and with it ref1, sits at 0.63 V at ss_cold,
+   so the trim pair's tails went into triode when ctl1 fell below ref1. The
+   limiter held 53.4% duty with a 55% input. The limiter bench had hidden
+   this, because it set ref1 to vdd - 0.8 V; it now takes ref1 from the duty
+   loop's own replica. Matched PMOS followers now lift ctl1 and ref1 before
+   the trim pair, and the trim pair's degeneration and tails were made
+   stronger (0.7 kohm, 2 x 0.4 mA) to keep the edge range above 5% at ff and
+   100 C, 125 MHz.
+
+Duty loop overshoot of 26 to 41%
+   The loop was designed for a limiter gain of 25% of duty per volt, and the
+   limiter gives up to 70% per volt at 200 MHz. The integrator is now 9 pF
+   instead of 2.7 pF, and the first sensing pole moved from 7 to 15 MHz.
+   Overshoot fell to 6.4% at ss_cold and 200 MHz.
+
+Delay loop overshoot of 10.3% at 200 MHz
+   The integrator is now 20 pF instead of 16 pF, and the overshoot at tt and
+   200 MHz is 5%.
+
+Lost output cycles counted at the window edge
+   The cycle count first ran only inside the window, so a window that opened
+   on a rising edge lost that cycle and read 1.95 cycles per input cycle.
+   The count now follows the state from the start of the trace and takes the
+   cycles that complete inside the window.

@@ -28,7 +28,7 @@ xsecondreference reference referenceota vss sky130_fd_pr__res_high_po w=2 l=12.3
 
 * Integrate the duty error
 xota referenceota senseota ctl2 nbias vdd vss ota
-xintegrator ctl2 vss sky130_fd_pr__cap_mim_m3_1 w=89.29 l=89.29 $ 16 pF sets the unity-gain frequency
+xintegrator ctl2 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF sets the unity-gain frequency
 
 * Preset to the interpolator level
 xpreset ctl2 preset preset2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for gate drive at 0.5 vdd and 1.62 V

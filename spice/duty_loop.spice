@@ -10,8 +10,8 @@ xtopn limn ndivide vss sky130_fd_pr__res_high_po w=4 l=146.4 $ 12 kohm, ratio 0.
 xbottomn ndivide vss vss sky130_fd_pr__res_high_po w=4 l=343.3 $ 28 kohm, ratio 0.70
 
 * Add the first pole
-xfirstp pdivide vss sky130_fd_pr__cap_mim_m3_1 w=35.91 l=35.91 $ 2.6 pF on the divider
-xfirstn ndivide vss sky130_fd_pr__cap_mim_m3_1 w=35.91 l=35.91 $ 2.6 pF on the divider
+xfirstp pdivide vss sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4 $ 1.3 pF on the divider, pole near 15 MHz
+xfirstn ndivide vss sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4 $ 1.3 pF on the divider, pole near 15 MHz
 
 * Add the second pole
 * The ota's own gate capacitance, about 1.6 pF, is the capacitor of this pole.
@@ -20,7 +20,7 @@ xsecondn ndivide nsense vss sky130_fd_pr__res_high_po w=2 l=38.8 $ 6.5 kohm into
 
 * Integrate the duty error
 xota nsense psense ctl1 nbias vdd vss ota
-xintegrator ctl1 vss sky130_fd_pr__cap_mim_m3_1 w=36.59 l=36.59 $ 2.7 pF sets the unity-gain frequency
+xintegrator ctl1 vss sky130_fd_pr__cap_mim_m3_1 w=66.7 l=66.7 $ 9 pF sets the unity-gain frequency near 1 MHz with the limiter measured at up to 70% of duty per volt
 
 * Copy the ota's balanced output
 * One half of the ota at its own current gives ref1 at the diode, which settles in about 20 ns.
