@@ -141,3 +141,11 @@ Lost output cycles counted at the window edge
    on a rising edge lost that cycle and read 1.95 cycles per input cycle.
    The count now follows the state from the start of the trace and takes the
    cycles that complete inside the window.
+
+XOR skew of 130 to 150 ps
+   B reaches the lower pair through the followers, their bypass MIMs and a
+   w=260 pair, which loads the delayed interpolator far more than the upper
+   quad loads the direct one. The XOR's own duty was 56.5% at tt and 200 MHz
+   with ideal quadrature inputs, so the delay loop had to lock near 2d and ran
+   out of range at ss and 100 C. A 0.6 pF MIM on each side of A now matches
+   the loads, and the XOR's duty is 49.6 to 52.4% over the three corners.

@@ -31,6 +31,11 @@ Xupper2 outn an crossp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17
 Xupper3 outp an crossn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 Xupper4 outn ap crossn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
+* Match B's load
+* About 0.6 pF, so that A reaches the upper quad as late as B reaches the lower pair
+XCmatchp ap vss sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
+XCmatchn an vss sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
+
 * Load outputs
 * 167 ohm, 0.25 V swing at 1.5 mA
 XRloadp vdd outp vss sky130_fd_pr__res_high_po w=4 l=0.79
