@@ -14,7 +14,7 @@ test: setup
 # Run the whole doubler at typical and print its figures
 doubler: setup
 	signoff sim signoff/damsel.toml func --corner tt
-	signoff sim signoff/damsel.toml spur --corner tt
+	signoff sim signoff/damsel.toml spur --corner tt --samples 0
 
 signoff: setup
 	@status=0; for config in $(CONFIGS); do \

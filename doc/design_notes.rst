@@ -149,3 +149,20 @@ XOR skew of 130 to 150 ps
    with ideal quadrature inputs, so the delay loop had to lock near 2d and ran
    out of range at ss and 100 C. A 0.6 pF MIM on each side of A now matches
    the loads, and the XOR's duty is 49.6 to 52.4% over the three corners.
+
+f_in spur of 22 dBc on one mismatch sample
+   The duty loop compares the averages of the two outputs of the first chain
+   cell, and an average depends on that side's swing as well as on the duty.
+   Its res_high_po loads (w=2, l=1.85) mismatch by about 2% at one sigma,
+   which moves the held duty by a quarter of the swing mismatch. On sample 3
+   the 14.5 mV difference in low levels held the cell at 49.2%, and the
+   f_in spur fell to 22 dBc at every corner. The chain cell's loads are now
+   w=10, l=14.1 for the same resistance, which leaves the delay within 2 ps,
+   and the worst of eight samples at tt and 200 MHz is 30 dBc.
+
+Plain ngspice runs disagree with the sign-off runs
+   A deck that signoff had written gave 22 dBc under signoff and 44 dBc when
+   run again by hand. signoff runs ngspice in its hs/a compatibility mode,
+   which a bare ngspice run lacks, so a hand run needs `set ngbehavior=hsa`
+   in a .spiceinit. Every figure in this project's documents comes from
+   signoff runs.

@@ -1,12 +1,4 @@
-"""Added jitter of the doubler, estimated from .noise at the edge crossings
-
-Each stage's own output noise at its balanced operating point is divided by
-the slope of its output at the crossing in a settled transient. Stages add in
-power along the direct path (rising output edges) and the delayed path
-(falling output edges). The loops' devices are counted where their noise
-reaches the signal path: the duty loop at the limiter output and the delay
-loop at the delayed interpolator output.
-"""
+"""Added jitter from .noise at the edge crossings"""
 
 import os
 import re
@@ -19,6 +11,8 @@ from measure import waveform
 from measure.waveform import MeasureError
 
 # stage, output nets, device path prefixes whose noise it owns
+# The loops' devices are counted where their noise reaches the signal path: the
+# duty loop at the limiter output and the delay loop at the delayed interpolator.
 STAGES = [
     ("limiter", ("limp", "limn"), ("xlimiter.", "xduty.")),
     ("d1", ("t1p", "t1n"), ("xd1.",)),

@@ -3,9 +3,9 @@
 .subckt delay_cell inp inn outp outn nbias vdd vss
 
 * Load each side
-* 0.5 V swing at 1 mA
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=2 l=1.85
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=2 l=1.85
+* 0.5 V swing at 1 mA, wide for matching: the duty loop senses the first cell
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=10 l=14.1
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=10 l=14.1
 * MIM near 60% of the node
 xmimp outp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xmimn outn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
