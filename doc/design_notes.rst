@@ -166,3 +166,21 @@ Plain ngspice runs disagree with the sign-off runs
    which a bare ngspice run lacks, so a hand run needs `set ngbehavior=hsa`
    in a .spiceinit. Every figure in this project's documents comes from
    signoff runs.
+
+Delay loop slow from the top of ctl2 at ss and 100 C
+   Started with ctl2 at 0.66 vdd at ss, 1.62 V, 100 C and 200 MHz, the delay
+   is about 5.8d (3.2 ns), beyond half the input period, and the output duty
+   was still 8.3 points from 50% at 1 us (``make startup`` on commit 60e9a96).
+   ctl2 has to slew about 0.45 V on a 20 pF integrator from an ota of under
+   20 uA. The other three start-up cases settle within 0.4%, and the normal
+   start from the tap 3 preset is covered by ``output_duty``. This case is
+   still open.
+
+Delay loop overshoot of 16% at tt and 200 MHz
+   After the chain cell's loads were widened, the CI run of commit 60e9a96
+   read 16.0% at tt and 200 MHz (6.3% at ff_hot, 5.2% at ss_cold). The trace
+   shows no ringing. ctl2 is still rising by about 2 mV in 100 ns when the
+   bench steps the period at 0.8 us, rises by 22 mV after the step, and then
+   falls back by 3 mV over 500 ns, which the measurement reads as overshoot
+   on a 19 mV change. The step bench has to start from settled loop voltages,
+   as the plan intends, before this figure means much. This row is still open.
