@@ -184,3 +184,14 @@ Delay loop overshoot of 16% at tt and 200 MHz
    falls back by 3 mV over 500 ns, which the measurement reads as overshoot
    on a 19 mV change. The step bench has to start from settled loop voltages,
    as the plan intends, before this figure means much. This row is still open.
+
+Jitter bench ran .noise on a disabled doubler
+   The harness's enable source was a PWL that starts at 0 V, and .noise takes
+   its operating point at that value, so every tail was off and the estimate
+   read 456 fs at tt. The enable source now has a DC value of its own, which
+   the jitter bench sets high. The estimate is now 2.27 ps at tt and 10.5 ps
+   at ss_cold. Each chain cell adds about 0.4 ps and the limiter 2 ps at tt,
+   against a plan that kept 280 fs for the whole chain and interpolator. The
+   limiter and delayed-interpolator terms also hold the loops' ota and sense
+   noise, and at the balanced point both loops run at far more than their
+   working gain, so that part is overstated. This row is still open.

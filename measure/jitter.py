@@ -98,7 +98,7 @@ def run(deck, folder, name):
     return log
 
 
-def deck_front(root, header, netlist, vdd, temp):
+def deck_front(root, header, netlist, vdd, temp, enable_dc):
     return "\n".join([
         "DAMSEL jitter run",
         f".include {header}",
@@ -109,6 +109,7 @@ def deck_front(root, header, netlist, vdd, temp):
         f".param vdd={vdd} fin=200e6 amp=0.4 ten=5n",
         f".temp {temp}",
         f".include {root}/benches/harness.inc",
+        f".param endc={enable_dc}",
     ])
 
 
@@ -127,10 +128,9 @@ def main():
     try:
         nets = [net for _, pair, _ in STAGES for net in pair if net]
         probes = " ".join(f"v(xdut.{net})" if not net.startswith("out") else f"v({net})" for net in nets)
-        front = deck_front(root, header, netlist, vdd, temp)
 
         # settled transient for slopes and loop voltages
-        transient = front + "\n" + "\n".join([
+        transient = deck_front(root, header, netlist, vdd, temp, 0) + "\n" + "\n".join([
             "Vsine source 0 sin(0 {amp} {fin})",
             ".control", "set num_threads=1",
             f"save {probes} v(xdut.ctl1) v(xdut.ctl2)",
@@ -152,7 +152,8 @@ def main():
                 slopes[stage] = crossing_slope(time, wave[p] - wave[n], 0.0, *window)
 
         # noise at the balanced point, loop voltages held near their settled values
-        lines = [front, "Vsine source 0 dc 0 ac 1",
+        # enable is held high, or the operating point has every tail off
+        lines = [deck_front(root, header, netlist, vdd, temp, 1), "Vsine source 0 dc 0 ac 1",
                  f".nodeset v(xdut.ctl1)={loops['ctl1']} v(xdut.ctl2)={loops['ctl2']}",
                  ".control", "set num_threads=1", "op"]
         for stage, (p, n), _ in STAGES:

@@ -18,7 +18,7 @@ The duty loop senses the output of the first chain cell (d1), whose two levels s
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. Each figure is the worst over the corners and points that the row runs, from the `signoff run signoff/damsel.toml` of the CI run on commit 60e9a96 (`signoff run` took 3027 s on 8 cores; that run did not print the whole script's time, which `.ci/run` now prints). The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. Rows that miss stand in `signoff/pending` with their reason.
+Figures are from the schematic with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. Each figure is the worst over the corners and points that the row runs, from the `signoff run signoff/damsel.toml` of the CI run on commit 60e9a96 (`signoff run` took 3027 s on 8 cores; that run did not print the whole script's time, which `.ci/run` now prints). The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter figures come from `signoff sim` runs of the jitter bench at tt and ss_cold after its operating point was corrected (see the design notes), not from that CI run, which still had the doubler disabled during .noise. Rows that miss stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Figures are from the schematic with junction areas and estimated wire loads. No 
 | fin_spur | at least 26 dBc, 8 mismatch samples | 28.4 dBc | ff_hot, 200 MHz, sample 6 | met |
 | f4_spur | at least 26 dBc | 36.2 dBc | ff_hot at -40 C, 200 MHz | met |
 | fin_spur_40 (stretch) | at least 40 dBc | 47.4 dBc | tt, 125 MHz | met |
-| added_jitter | at most 600 fs | 456 fs (estimate from .noise) | tt | met |
+| added_jitter | at most 600 fs | 2.27 ps at tt, 10.5 ps at ss_cold (estimate from .noise) | ss_cold | missed, pending |
 | limiter_duty | at most 0.5% | 0.64% | ff_hot, 125 MHz, 45% input | missed, pending |
 | output_duty | at most 1% | 0.46% | tt, 200 MHz, 45% input | met |
 | output_duty_05 (stretch, for after extraction) | at most 0.5% | 0.46% (schematic) | tt, 200 MHz, 45% input | met on the schematic |
