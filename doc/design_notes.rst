@@ -2,7 +2,13 @@ Design notes
 ============
 
 Each design failure met while building DAMSEL is kept here with its cause and
-fix. Figures come from schematic simulations at the corner named.
+fix, so that you can see why a block looks the way it does. Every figure is
+from the schematic. Figures after a fix come from ``signoff sim`` runs of the
+named bench on the commit that made the fix, or from the CI runs of commits
+60e9a96 and 002ac4b where named. The block-level figures under Limiter, XOR
+and output buffer, and Loops, ota and bias, and the waveform levels quoted
+as causes below, come from hand runs of ngspice outside signoff, without its
+hs/a compatibility mode, so treat them as design estimates.
 
 Limiter
 -------
