@@ -32,8 +32,9 @@ xload7 endp endn vdd 0 delay_load
 
 * Interpolators
 Vctl ctl2 0 {0.5*vdd}
-xinterp tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n ctl2 bp bn preset nbias vdd 0 interp
-xdummy limp limn limp limn limp limn limp limn limp limn ctl2 ap an dummypreset nbias vdd 0 interp
+xladder th1 th2 th3 th4 preset vdd 0 ladder
+xinterp tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n ctl2 th1 th2 th3 th4 bp bn nbias vdd 0 interp
+xdummy limp limn limp limn limp limn limp limn limp limn ctl2 th1 th2 th3 th4 ap an nbias vdd 0 interp
 
 * Load each output with an XOR follower
 xfollowap vdd ap fap fap sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -21,10 +21,10 @@ STAGES = [
     ("d4", ("t4p", "t4n"), ("xd4.",)),
     ("d5", ("t5p", "t5n"), ("xd5.",)),
     ("d6", ("t6p", "t6n"), ("xd6.",)),
-    ("direct", ("ap", "an"), ("xdirect.",)),
-    ("delayed", ("bp", "bn"), ("xdelayed.", "xdelay.")),
-    ("xor", ("xp", "xn"), ("xxor.",)),
-    ("outbuf", ("out_cmos", None), ("xoutbuf.",)),
+    ("direct", ("xcore.ap", "xcore.an"), ("xcore.xdirect.",)),
+    ("delayed", ("xcore.bp", "xcore.bn"), ("xcore.xdelayed.", "xdelay.", "xladder.")),
+    ("xor", ("xcore.xp", "xcore.xn"), ("xcore.xxor.",)),
+    ("outbuf", ("out_cmos", None), ("xcore.xoutbuf.",)),
 ]
 DIRECT_PATH = ["limiter", "direct", "xor", "outbuf"]
 DELAYED_PATH = ["limiter", "d1", "d2", "d3", "d4", "d5", "d6", "delayed", "xor", "outbuf"]

@@ -22,14 +22,13 @@ Xd6 t5p t5n t6p t6n nbias vdd vss delay_cell
 Xload1 t1p t1n vdd vss delay_load
 Xload6 t6p t6n vdd vss delay_load
 
-* direct path dummy and delayed path
-Xdirect limp limn limp limn limp limn limp limn limp limn ctl2 ap an direct_tap3 nbias vdd vss interp
-Xdelayed t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n ctl2 bp bn tap3 nbias vdd vss interp
-Xdelay out_cmos ctl2 tap3 preset nbias vdd vss delay_loop
+* steering thresholds, shared by both interpolators
+Xladder th1 th2 th3 th4 tap3 vdd vss ladder
 
-* doubler and output
-Xxor ap an bp bn xp xn nbias vdd vss xor
-Xoutbuf xp xn run out_p out_n out_cmos nbias vdd vss outbuf
+* interpolators, xor and output buffer
+Xcore limp limn t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n ctl2 th1 th2 th3 th4 run out_p out_n out_cmos
++ nbias vdd vss core
+Xdelay out_cmos ctl2 tap3 preset nbias vdd vss delay_loop
 
 * wire loads
 Cwire_limp limp vss 30f
@@ -46,12 +45,6 @@ Cwire_t5p t5p vss 8f
 Cwire_t5n t5n vss 8f
 Cwire_t6p t6p vss 8f
 Cwire_t6n t6n vss 8f
-Cwire_ap ap vss 15f
-Cwire_an an vss 15f
-Cwire_bp bp vss 15f
-Cwire_bn bn vss 15f
-Cwire_xp xp vss 10f
-Cwire_xn xn vss 10f
 Cwire_ctl1 ctl1 vss 5f
 Cwire_ctl2 ctl2 vss 5f
 Cwire_nbias nbias vss 50f

@@ -1,6 +1,6 @@
 * DAMSEL phase interpolator
 
-.subckt interp i2p i2n i3p i3n i4p i4n i5p i5n i6p i6n ctl2 outp outn tap3 nbias vdd vss
+.subckt interp i2p i2n i3p i3n i4p i4n i5p i5n i6p i6n ctl2 th1 th2 th3 th4 outp outn nbias vdd vss
 
 * Share one load pair
 * 0.33 V swing at 1 mA for the lock slope
@@ -25,37 +25,6 @@ xtail3 tail3 bump3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.1
 xtail4 tail4 bump4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail5 tail5 bump5 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail6 tail6 bump6 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Divide vdd into 27 equal units
-* th1 at 11, tap3 at 12, th2 at 13, th3 at 15 and th4 at 17 units
-* 20 uA string
-xladder1 ladder1 vss vss sky130_fd_pr__res_high_po w=1 l=9
-xladder2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder4 ladder4 ladder3 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder5 ladder5 ladder4 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder6 ladder6 ladder5 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder7 ladder7 ladder6 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder8 ladder8 ladder7 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder9 ladder9 ladder8 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder10 ladder10 ladder9 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder11 th1 ladder10 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder12 tap3 th1 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder13 th2 tap3 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder14 ladder14 th2 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder15 th3 ladder14 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder16 ladder16 th3 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder17 th4 ladder16 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder18 ladder18 th4 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder19 ladder19 ladder18 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder20 ladder20 ladder19 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder21 ladder21 ladder20 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder22 ladder22 ladder21 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder23 ladder23 ladder22 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder24 ladder24 ladder23 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder25 ladder25 ladder24 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder26 ladder26 ladder25 vss sky130_fd_pr__res_high_po w=1 l=9
-xladder27 vdd ladder26 vss sky130_fd_pr__res_high_po w=1 l=9
 
 * Source the steering current
 * 12.5 uA steering current
