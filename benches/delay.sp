@@ -30,27 +30,27 @@ xload1 tap1p tap1n vdd 0 delay_load
 xd7 tap6p tap6n endp endn nbias vdd 0 delay_cell
 xload7 endp endn vdd 0 delay_load
 
-* Interpolators
+* Interpolators, XOR and output buffer as drawn
 Vctl ctl2 0 {0.5*vdd}
+Vrun run 0 {vdd}
 xladder th1 th2 th3 th4 preset vdd 0 ladder
-xinterp tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n ctl2 th1 th2 th3 th4 bp bn nbias vdd 0 interp
-xdummy limp limn limp limn limp limn limp limn limp limn ctl2 th1 th2 th3 th4 ap an nbias vdd 0 interp
+xcore limp limn tap2p tap2n tap3p tap3n tap4p tap4n tap5p tap5n tap6p tap6n ctl2 th1 th2 th3 th4 run out_p out_n out_cmos
++ nbias vdd 0 core
 
-* Load each output with an XOR follower
-xfollowap vdd ap fap fap sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfollowan vdd an fan fan sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfollowbp vdd bp fbp fbp sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfollowbn vdd bn fbn fbn sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkap fap nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkan fan nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkbp fbp nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkbn fbn nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Load the outputs with the next stages on their own supply
+Vload vload 0 {vdd}
+Xbuffer out_cmos 0 0 vload vload buffered sky130_fd_sc_hd__clkbuf_4
+XMloadp nextn out_p nexttail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMloadn nextp out_n nexttail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRnextp vload nextp 0 sky130_fd_pr__res_high_po w=2 l=1.5
+XRnextn vload nextn 0 sky130_fd_pr__res_high_po w=2 l=1.5
+XMnexttail nexttail nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1
 
 * Step ctl2 over its range
-save ap an bp bn tap1p tap1n tap3p tap3n tap6p tap6n
+save xcore.ap xcore.an xcore.bp xcore.bn tap1p tap1n tap3p tap3n tap6p tap6n
 let period = 1/fin
 let tstop = 2*period + 5n
 let points = 31
@@ -65,8 +65,8 @@ while k < points
   let level = fraction[k]*vsupply
   alter vctl dc = $&level
   tran 10p $&tstop 0 20p
-  let outa = v(ap) - v(an)
-  let outb = v(bp) - v(bn)
+  let outa = v(xcore.ap) - v(xcore.an)
+  let outb = v(xcore.bp) - v(xcore.bn)
   let out1 = v(tap1p) - v(tap1n)
   let out3 = v(tap3p) - v(tap3n)
   let out6 = v(tap6p) - v(tap6n)

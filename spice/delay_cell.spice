@@ -11,13 +11,13 @@ xmimp outp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 xmimn outn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 * Gate capacitance makes up the rest of the node.
 * Its oxide corner runs against the resistor corner, which narrows the delay spread.
-xmosp vss outp vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmosn vss outn vss vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmosp vss outp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmosn vss outn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Switch the tail
-* Full switching well inside the input swing
-xpairp outn inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpairn outp inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 27 um2 for about 1 mV of offset (sigma), full switching well inside the input swing
+xpairp outn inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.45 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xpairn outp inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.45 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * 1 mA from nbias
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
