@@ -3,11 +3,12 @@
 .subckt duty_loop limp limn ctl1 ref1 preset nbias vdd vss
 
 * Divide limiter outputs into the ota window
-* The dividers carry the whole duty error as a common-mode ratio, so they are wide for matching.
-xtopp limp pdivide vss sky130_fd_pr__res_high_po w=4 l=146.4 $ 12 kohm, ratio 0.70
-xbottomp pdivide vss vss sky130_fd_pr__res_high_po w=4 l=343.3 $ 28 kohm, ratio 0.70
-xtopn limn ndivide vss sky130_fd_pr__res_high_po w=4 l=146.4 $ 12 kohm, ratio 0.70
-xbottomn ndivide vss vss sky130_fd_pr__res_high_po w=4 l=343.3 $ 28 kohm, ratio 0.70
+* The dividers carry the whole duty error as a common-mode ratio, so they are large for matching.
+* 0.1% of ratio mismatch on the 1.55 V common mode holds the limiter 0.25% off 50%.
+xtopp limp pdivide vss sky130_fd_pr__res_high_po w=8 l=292.8 $ 12 kohm, ratio 0.70
+xbottomp pdivide vss vss sky130_fd_pr__res_high_po w=8 l=686.6 $ 28 kohm, ratio 0.70
+xtopn limn ndivide vss sky130_fd_pr__res_high_po w=8 l=292.8 $ 12 kohm, ratio 0.70
+xbottomn ndivide vss vss sky130_fd_pr__res_high_po w=8 l=686.6 $ 28 kohm, ratio 0.70
 
 * Add the first pole
 xfirstp pdivide vss sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4 $ 1.3 pF on the divider, pole near 15 MHz

@@ -7,9 +7,9 @@
 * weak inversion at 25 uA for low Vgs, 80 um2 for about 1.1 mV of pair offset (sigma)
 Xfollowp vdd bp shiftp shiftp sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
 Xfollown vdd bn shiftn shiftn sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* 25 uA
-Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 25 uA from long devices, since a 6% mismatch of these currents moves a weak-inversion follower by 2 mV
+Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Bypass followers
 * Carry the edges past the followers with MIM, since 25 uA alone slews the lower pair's gates far too slowly.
