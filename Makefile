@@ -3,13 +3,18 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test doubler signoff startup crossings clean
+.PHONY: setup test layout doubler signoff startup crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
 test: setup
 	$(PYTHON) -m pytest -q tests
+
+# Draw the core from its netlists
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout/core.gds
 
 # Run the whole doubler at typical and print its figures
 doubler: setup

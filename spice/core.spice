@@ -11,12 +11,4 @@ Xdelayed t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n ctl2 th1 th2 th3 th4 bp bn nbia
 Xxor ap an bp bn xp xn nbias vdd vss xor
 Xoutbuf xp xn run out_p out_n out_cmos nbias vdd vss outbuf
 
-* wire loads until the layout is extracted
-Cwire_ap ap vss 15f
-Cwire_an an vss 15f
-Cwire_bp bp vss 15f
-Cwire_bn bn vss 15f
-Cwire_xp xp vss 10f
-Cwire_xn xn vss 10f
-
 .ends core
