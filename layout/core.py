@@ -50,6 +50,12 @@ LEG_GAP = 0.6
 # MIM plates
 CAP_GAP = 2.2
 
+# Fingers as wide as the latch-up distance to the tap strip allows, which keeps
+# the extracted device count and so the simulation time down
+FINGER_MAX = 30.0
+ROW_MAX = 40.0
+TAP_RUN = 20.0
+
 SUPPLIES = ("vdd", "vss")
 
 
@@ -266,21 +272,20 @@ class Gate:
 class Piece:
     """Alternating regions and gates that share one diffusion."""
 
-    def __init__(self, regions, gates, width):
+    def __init__(self, regions, gates, width, model):
         self.regions = regions
         self.gates = gates
         self.width = width
+        self.model = model
 
     def flipped(self):
-        return Piece(self.regions[::-1], self.gates[::-1], self.width)
+        return Piece(self.regions[::-1], self.gates[::-1], self.width, self.model)
 
 
-def finger_count(total, target, pair):
-    count = max(1, int(math.ceil(total / target - 1e-9)))
-    if pair and count > 1 and count % 2 and total / (count + 1) >= 0.42:
+def finger_count(total, pair):
+    count = max(1, int(math.ceil(total / FINGER_MAX - 1e-9)))
+    if pair and count > 1 and count % 2:
         count += 1
-    while total / count < 0.42 and count > 1:
-        count -= 1
     return count
 
 
@@ -316,14 +321,7 @@ def find_pairs(devices):
     return pairs, left
 
 
-def row_finger_target(devices, target_width):
-    area = sum(d.w * d.m for d in devices)
-    pitch = sum(d.w * d.m * (d.l + SD) for d in devices) / area
-    fingers = max(1.0, target_width / pitch)
-    return min(12.0, max(0.42, area / fingers))
-
-
-def build_pieces(devices, target):
+def build_pieces(devices):
     pairs, singles = find_pairs(devices)
     pieces = []
 
@@ -338,7 +336,7 @@ def build_pieces(devices, target):
         else:
             groups.append((drains, [pair]))
     for _, group in groups:
-        counts = [finger_count(a.w * a.m, target, True) for a, _ in group]
+        counts = [finger_count(a.w * a.m, True) for a, _ in group]
         units = []
         for round_index in range(max(counts)):
             for (first, second), count in zip(group, counts):
@@ -348,15 +346,15 @@ def build_pieces(devices, target):
             width = finger_width(first, count)
             pieces.append(Piece([first.drain, first.source, second.drain],
                                 [Gate(first.gate, first.l, first), Gate(second.gate, second.l, second)],
-                                width))
+                                width, first.model))
 
     # Fold single devices into fingers
     for device in singles:
-        count = finger_count(device.w * device.m, target, False)
+        count = finger_count(device.w * device.m, False)
         width = finger_width(device, count)
         regions = [device.source if k % 2 == 0 else device.drain for k in range(count + 1)]
         gates = [Gate(device.gate, device.l, device) for _ in range(count)]
-        pieces.append(Piece(regions, gates, width))
+        pieces.append(Piece(regions, gates, width, device.model))
     return pieces
 
 
@@ -370,14 +368,15 @@ def join_pieces(pieces):
         if segments:
             last = segments[-1]
             for candidate in (piece, piece.flipped()):
-                if candidate.regions[0] == last.regions[-1] and abs(candidate.width - last.width) < 1e-6:
+                if (candidate.regions[0] == last.regions[-1] and abs(candidate.width - last.width) < 1e-6
+                        and candidate.model == last.model):
                     last.regions.extend(candidate.regions[1:])
                     last.gates.extend(candidate.gates)
                     break
             else:
-                segments.append(Piece(list(piece.regions), list(piece.gates), piece.width))
+                segments.append(Piece(list(piece.regions), list(piece.gates), piece.width, piece.model))
         else:
-            segments.append(Piece(list(piece.regions), list(piece.gates), piece.width))
+            segments.append(Piece(list(piece.regions), list(piece.gates), piece.width, piece.model))
     return segments
 
 
@@ -396,9 +395,8 @@ def draw_region(canvas, x, width, net, wf, stubs):
     stubs.append((net, centre, mcons[0] - 0.085 - 0.06))
 
 
-def draw_mos_row(layout, name, devices, target_width, iso=False):
+def draw_mos_row(layout, name, devices, iso=False):
     polarity = devices[0].polarity
-    lvt = devices[0].lvt
     canvas = Canvas(layout, name)
     diff_implant = "psdm" if polarity == "p" else "nsdm"
     tap_implant = "nsdm" if polarity == "p" else "psdm"
@@ -417,20 +415,22 @@ def draw_mos_row(layout, name, devices, target_width, iso=False):
     else:
         pockets = [(body_of_row, devices)]
 
-    target = row_finger_target(devices, target_width)
     stubs = []
     gate_plan = []
     x = 0.0
     diff_top = 0.0
     for _, members in pockets:
-        for segment in join_pieces(build_pieces(members, target)):
+        for segment in join_pieces(build_pieces(members)):
             diff_top = max(diff_top, segment.width)
     strip_bottom = snap(diff_top + 0.3)
     tap_height = snap(strip_bottom + TAP_WIDTH)
     pocket_boxes = []
     diff_boxes = []
 
+    columns = []
+
     def tap(net, x_start, implant):
+        columns.append(x_start + TAP_WIDTH / 2)
         canvas.box("tap", x_start, 0, x_start + TAP_WIDTH, tap_height)
         canvas.box(implant, x_start - 0.125, -0.125, x_start + TAP_WIDTH + 0.125, tap_height + 0.125)
         draw_region(canvas, x_start, TAP_WIDTH, net, tap_height, stubs)
@@ -442,7 +442,8 @@ def draw_mos_row(layout, name, devices, target_width, iso=False):
         canvas.box(implant, x_start - 0.125, strip_bottom - 0.125, x_stop + 0.125, tap_height + 0.125)
         y = strip_bottom + TAP_WIDTH / 2
         for cx in column(x_start + TAP_WIDTH + 0.1, x_stop - TAP_WIDTH - 0.1, CONTACT, 0.34):
-            canvas.square("licon", cx, y, CONTACT)
+            if all(abs(cx - c) > 0.5 for c in columns):
+                canvas.square("licon", cx, y, CONTACT)
         canvas.box("li", x_start + TAP_WIDTH / 2 - 0.085, y - 0.085, x_stop - TAP_WIDTH / 2 + 0.085, y + 0.085)
 
     for index, (body, members) in enumerate(pockets):
@@ -454,7 +455,7 @@ def draw_mos_row(layout, name, devices, target_width, iso=False):
         tap(body, x, tap_implant)
         strip_start = x
         x += TAP_WIDTH + TAP_GAP
-        segments = join_pieces(build_pieces(members, target))
+        segments = join_pieces(build_pieces(members))
 
         # Add a dummy at each end of the pocket or row
         # Its gate goes to its own drain and source: LVS drops a dummy shorted that way,
@@ -464,9 +465,15 @@ def draw_mos_row(layout, name, devices, target_width, iso=False):
         first.gates.insert(0, Gate(first.regions[0], first.gates[0].length, None))
         last.regions.append(last.regions[-1])
         last.gates.append(Gate(last.regions[-1], last.gates[-1].length, None))
+        last_tap = x
         for number, segment in enumerate(segments):
-            if number:
-                x += SEGMENT_GAP
+            if number and x - last_tap > TAP_RUN:
+                x += TAP_GAP
+                tap(body, x, tap_implant)
+                x += TAP_WIDTH + TAP_GAP
+                last_tap = x
+            elif number:
+                x += SEGMENT_GAP if segment.model == segments[number - 1].model else 0.6
             start = x
             for k, net in enumerate(segment.regions):
                 draw_region(canvas, x, SD, net, segment.width, stubs)
@@ -477,7 +484,7 @@ def draw_mos_row(layout, name, devices, target_width, iso=False):
                     x += gate.length
             canvas.box("diff", start, 0, x, segment.width)
             canvas.box(diff_implant, start - 0.125, -0.125, x + 0.125, segment.width + 0.125)
-            diff_boxes.append((start, x, segment.width))
+            diff_boxes.append((start, x, segment.width, segment.model))
         x += TAP_GAP
         tap(body, x, tap_implant)
         x += TAP_WIDTH
@@ -546,9 +553,10 @@ def draw_mos_row(layout, name, devices, target_width, iso=False):
     if polarity == "p":
         canvas.box("nwell", row_x1 - 0.25, -0.25, row_x2 + 0.25, top + 0.25)
         wells["nwell"] = (-0.25, top + 0.25)
-    if lvt:
-        for start, stop, width in diff_boxes:
-            canvas.box("lvtn", start - 0.2, -0.2, stop + 0.2, width + 0.2)
+    if any(model.endswith("_lvt") for *_, model in diff_boxes):
+        for start, stop, width, model in diff_boxes:
+            if model.endswith("_lvt"):
+                canvas.box("lvtn", start - 0.2, -0.2, stop + 0.2, width + 0.2)
         merged = db.Region()
         merged.insert(canvas.cell.shapes(canvas.layer("lvtn")))
         canvas.cell.shapes(canvas.layer("lvtn")).clear()
@@ -740,7 +748,7 @@ def row_groups(subckt):
     for device in subckt.devices:
         if device.kind == "mos":
             iso = device.polarity == "n" and device.body != "vss"
-            key = ("mos", device.model, device.l, iso)
+            key = ("mos", device.polarity, iso)
         elif device.kind == "res":
             key = ("res",)
         elif device.kind == "cap":
@@ -749,6 +757,28 @@ def row_groups(subckt):
             raise ValueError(f"{subckt.name}: {device.name} is a subcircuit inside a drawn block")
         groups.setdefault(key, []).append(device)
     return sorted(groups.items(), key=lambda item: item[1][0].order)
+
+
+def split_row(devices):
+    """Split a wide row into rows of about equal width, keeping pairs together."""
+    pairs, singles = find_pairs(devices)
+    items = [list(pair) for pair in pairs] + [[d] for d in singles]
+    items.sort(key=lambda item: min(d.order for d in item))
+
+    def width(item):
+        return sum(finger_count(d.w * d.m, len(item) > 1) * (d.l + SD) for d in item)
+
+    total = sum(width(item) for item in items)
+    count = max(1, int(math.ceil(total / ROW_MAX)))
+    chunks = [[]]
+    filled = 0.0
+    for item in items:
+        if chunks[-1] and filled + width(item) / 2 > total / count and len(chunks) < count:
+            chunks.append([])
+            filled = 0.0
+        chunks[-1].extend(item)
+        filled += width(item)
+    return chunks
 
 
 def channel_sides(subckt, nets, left_first, right_first):
@@ -768,14 +798,17 @@ def channel_sides(subckt, nets, left_first, right_first):
     return left, right
 
 
-def draw_block(layout, subckt, top_ports, bottom_ports, target_width, left_first=(), right_first=(),
+def draw_block(layout, subckt, top_ports, bottom_ports, left_first=(), right_first=(),
                labels=()):
     block = Canvas(layout, subckt.name)
     rows = []
-    for number, (key, devices) in enumerate(row_groups(subckt)):
-        name = f"{subckt.name}_row{number}"
-        if key[0] == "mos":
-            rows.append(draw_mos_row(layout, name, devices, target_width, iso=key[3]))
+    for key, devices in row_groups(subckt):
+        name = f"{subckt.name}_row{len(rows)}"
+        if key[0] == "mos" and not key[2]:
+            for chunk in split_row(devices):
+                rows.append(draw_mos_row(layout, f"{subckt.name}_row{len(rows)}", chunk))
+        elif key[0] == "mos":
+            rows.append(draw_mos_row(layout, name, devices, iso=True))
         elif key[0] == "res":
             rows.append(draw_res_row(layout, name, devices))
         else:
@@ -884,16 +917,16 @@ def draw_core(netlist):
     # Draw each block once
     interp_outputs = interp_sub.ports[-5:-3]
     interp = draw_block(layout, interp_sub, top_ports=[p for p in interp_sub.ports], bottom_ports=[],
-                        target_width=30, left_first=interp_outputs)
+                        left_first=interp_outputs)
     xor_ports = xor_sub.ports
     xor_a, xor_b = xor_ports[0:2], xor_ports[2:4]
     xor_out = xor_ports[4:6]
     xor_supplies = xor_ports[6:]
     xor_block = draw_block(layout, xor_sub, top_ports=list(xor_a) + list(xor_b) + list(xor_supplies),
-                           bottom_ports=list(xor_out) + list(xor_supplies), target_width=34,
+                           bottom_ports=list(xor_out) + list(xor_supplies),
                            left_first=list(xor_a), right_first=list(xor_b), labels=["tail"])
     outbuf_block = draw_block(layout, outbuf_sub, top_ports=[outbuf_sub.ports[0], outbuf_sub.ports[1]] +
-                              outbuf_sub.ports[-3:], bottom_ports=outbuf_sub.ports[2:6], target_width=30)
+                              outbuf_sub.ports[-3:], bottom_ports=outbuf_sub.ports[2:6])
     mirror_a = dict(zip(xor_a, xor_b))
 
     top = Canvas(layout, "core")
