@@ -54,6 +54,8 @@ CAP_GAP = 2.2
 # the extracted device count and so the simulation time down
 FINGER_MAX = 30.0
 ROW_MAX = 40.0
+# Narrower rows make the interpolators about as tall as the XOR over the output buffer
+INTERP_ROW_MAX = 16.0
 TAP_RUN = 20.0
 
 SUPPLIES = ("vdd", "vss")
@@ -759,7 +761,7 @@ def row_groups(subckt):
     return sorted(groups.items(), key=lambda item: item[1][0].order)
 
 
-def split_row(devices):
+def split_row(devices, row_max):
     """Split a wide row into rows of about equal width, keeping pairs together."""
     pairs, singles = find_pairs(devices)
     items = [list(pair) for pair in pairs] + [[d] for d in singles]
@@ -769,7 +771,7 @@ def split_row(devices):
         return sum(finger_count(d.w * d.m, len(item) > 1) * (d.l + SD) for d in item)
 
     total = sum(width(item) for item in items)
-    count = max(1, int(math.ceil(total / ROW_MAX)))
+    count = max(1, int(math.ceil(total / row_max)))
     chunks = [[]]
     filled = 0.0
     for item in items:
@@ -798,14 +800,14 @@ def channel_sides(subckt, nets, left_first, right_first):
     return left, right
 
 
-def draw_block(layout, subckt, top_ports, bottom_ports, left_first=(), right_first=(),
-               labels=()):
+def draw_block(layout, subckt, top_ports, bottom_ports, left_first=(), right_first=(), labels=(),
+               row_max=ROW_MAX):
     block = Canvas(layout, subckt.name)
     rows = []
     for key, devices in row_groups(subckt):
         name = f"{subckt.name}_row{len(rows)}"
         if key[0] == "mos" and not key[2]:
-            for chunk in split_row(devices):
+            for chunk in split_row(devices, row_max):
                 rows.append(draw_mos_row(layout, f"{subckt.name}_row{len(rows)}", chunk))
         elif key[0] == "mos":
             rows.append(draw_mos_row(layout, name, devices, iso=True))
@@ -842,24 +844,40 @@ def draw_block(layout, subckt, top_ports, bottom_ports, left_first=(), right_fir
     ports = set(subckt.ports)
     trunk_nets = [n for n, where in places.items() if len(where) > 1 or n in ports]
     left, right = channel_sides(subckt, trunk_nets, left_first, right_first)
-    edge = width / 2 + CHANNEL_MARGIN
-    trunk_x = {}
-    position = edge
-    for k, net in enumerate(left):
-        half = (SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH) / 2
-        trunk_x[net] = -(position + half)
-        position += 2 * half + TRUNK_PITCH - TRUNK_WIDTH
-    left_edge = position
-    position = edge
-    for k, net in enumerate(right):
-        half = (SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH) / 2
-        trunk_x[net] = position + half
-        position += 2 * half + TRUNK_PITCH - TRUNK_WIDTH
-    right_edge = position
-
-    # Extend bars into the channels and drop vias onto the trunks
     y_top = height + 2.0
     y_bottom = -2.0
+    spans = {}
+    for net in trunk_nets:
+        ys = [bar.y + dy for bar, _, dy in places[net]]
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        spans[net] = (y_bottom if net in bottom_ports else low, y_top if net in top_ports else high)
+
+    # Share one track between trunks whose spans do not overlap
+    # The first nets and the supplies keep tracks of their own, so that the A and B
+    # pins mirror each other whatever the rest of the block holds.
+    edge = width / 2 + CHANNEL_MARGIN
+    trunk_x = {}
+    edges = []
+    for side, sign, first in ((left, -1, left_first), (right, 1, right_first)):
+        tracks = []
+        position = edge
+        own = [n for n in first if n in side] + [n for n in side if n in SUPPLIES and n not in first]
+        shared = sorted((n for n in side if n not in own), key=lambda n: spans[n])
+        for net in own + shared:
+            half = (SUPPLY_TRUNK_WIDTH if net in SUPPLIES else TRUNK_WIDTH) / 2
+            if net in shared:
+                free = [t for t in tracks if t["shared"] and t["high"] + 0.8 < spans[net][0]]
+                if free:
+                    free[0]["high"] = spans[net][1]
+                    trunk_x[net] = free[0]["x"]
+                    continue
+            trunk_x[net] = sign * (position + half)
+            tracks.append({"x": trunk_x[net], "high": spans[net][1], "shared": net in shared})
+            position += 2 * half + TRUNK_PITCH - TRUNK_WIDTH
+        edges.append(position)
+    left_edge, right_edge = edges
+
+    # Extend bars into the channels and drop vias onto the trunks
     pins = {}
     for net in trunk_nets:
         xt = trunk_x[net]
@@ -879,12 +897,10 @@ def draw_block(layout, subckt, top_ports, bottom_ports, left_first=(), right_fir
             else:
                 block.box("met1", start, yb - GATE_BAR_HALF, stop, yb + GATE_BAR_HALF)
                 stack_1_to_3(block, xt, yb)
-        low, high = min(ys) - 0.3, max(ys) + 0.3
+        low, high = spans[net]
         if net in top_ports:
-            high = y_top
             pins.setdefault(net, []).append(("top", xt, y_top, 2 * half))
         if net in bottom_ports:
-            low = y_bottom
             pins.setdefault(net, []).append(("bottom", xt, y_bottom, 2 * half))
         block.box("met3", xt - half, low, xt + half, high)
     missing = [p for p in list(top_ports) + list(bottom_ports) if p not in pins]
@@ -917,7 +933,7 @@ def draw_core(netlist):
     # Draw each block once
     interp_outputs = interp_sub.ports[-5:-3]
     interp = draw_block(layout, interp_sub, top_ports=[p for p in interp_sub.ports], bottom_ports=[],
-                        left_first=interp_outputs)
+                        left_first=interp_outputs, row_max=INTERP_ROW_MAX)
     xor_ports = xor_sub.ports
     xor_a, xor_b = xor_ports[0:2], xor_ports[2:4]
     xor_out = xor_ports[4:6]
@@ -927,7 +943,8 @@ def draw_core(netlist):
                            left_first=list(xor_a), right_first=list(xor_b), labels=["tail"])
     outbuf_block = draw_block(layout, outbuf_sub, top_ports=[outbuf_sub.ports[0], outbuf_sub.ports[1]] +
                               outbuf_sub.ports[-3:], bottom_ports=outbuf_sub.ports[2:6])
-    mirror_a = dict(zip(xor_a, xor_b))
+    for name, block in (("interp", interp), ("xor", xor_block), ("outbuf", outbuf_block)):
+        print(f"layout: {name} {block.x2 - block.x1:.1f} x {block.y2 - block.y1:.1f} um")
 
     top = Canvas(layout, "core")
     gap = 4.0
