@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test layout doubler signoff startup crossings clean
+.PHONY: setup test layout layout-image doubler signoff startup crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -15,6 +15,10 @@ test: setup
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds
+
+# Picture of the core for the README
+layout-image: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 
 # Run the whole doubler at typical and print its figures
 doubler: setup

@@ -53,6 +53,8 @@ CAP_GAP = 2.2
 # Fingers as wide as the latch-up distance to the tap strip allows, which keeps
 # the extracted device count and so the simulation time down
 FINGER_MAX = 30.0
+# Short fingers keep the output buffer's rows close, so its CMOS nets stay light
+OUTBUF_FINGER_MAX = 6.0
 ROW_MAX = 40.0
 # Narrower rows make the interpolators about as tall as the XOR over the output buffer
 INTERP_ROW_MAX = 16.0
@@ -284,8 +286,8 @@ class Piece:
         return Piece(self.regions[::-1], self.gates[::-1], self.width, self.model)
 
 
-def finger_count(total, pair):
-    count = max(1, int(math.ceil(total / FINGER_MAX - 1e-9)))
+def finger_count(total, pair, finger_max):
+    count = max(1, int(math.ceil(total / finger_max - 1e-9)))
     if pair and count > 1 and count % 2:
         count += 1
     return count
@@ -323,7 +325,7 @@ def find_pairs(devices):
     return pairs, left
 
 
-def build_pieces(devices):
+def build_pieces(devices, finger_max):
     pairs, singles = find_pairs(devices)
     pieces = []
 
@@ -338,7 +340,7 @@ def build_pieces(devices):
         else:
             groups.append((drains, [pair]))
     for _, group in groups:
-        counts = [finger_count(a.w * a.m, True) for a, _ in group]
+        counts = [finger_count(a.w * a.m, True, finger_max) for a, _ in group]
         units = []
         for round_index in range(max(counts)):
             for (first, second), count in zip(group, counts):
@@ -352,7 +354,7 @@ def build_pieces(devices):
 
     # Fold single devices into fingers
     for device in singles:
-        count = finger_count(device.w * device.m, False)
+        count = finger_count(device.w * device.m, False, finger_max)
         width = finger_width(device, count)
         regions = [device.source if k % 2 == 0 else device.drain for k in range(count + 1)]
         gates = [Gate(device.gate, device.l, device) for _ in range(count)]
@@ -397,7 +399,7 @@ def draw_region(canvas, x, width, net, wf, stubs):
     stubs.append((net, centre, mcons[0] - 0.085 - 0.06))
 
 
-def draw_mos_row(layout, name, devices, iso=False):
+def draw_mos_row(layout, name, devices, finger_max, iso=False):
     polarity = devices[0].polarity
     canvas = Canvas(layout, name)
     diff_implant = "psdm" if polarity == "p" else "nsdm"
@@ -422,7 +424,7 @@ def draw_mos_row(layout, name, devices, iso=False):
     x = 0.0
     diff_top = 0.0
     for _, members in pockets:
-        for segment in join_pieces(build_pieces(members)):
+        for segment in join_pieces(build_pieces(members, finger_max)):
             diff_top = max(diff_top, segment.width)
     strip_bottom = snap(diff_top + 0.3)
     tap_height = snap(strip_bottom + TAP_WIDTH)
@@ -457,7 +459,7 @@ def draw_mos_row(layout, name, devices, iso=False):
         tap(body, x, tap_implant)
         strip_start = x
         x += TAP_WIDTH + TAP_GAP
-        segments = join_pieces(build_pieces(members))
+        segments = join_pieces(build_pieces(members, finger_max))
 
         # Add a dummy at each end of the pocket or row
         # Its gate goes to its own drain and source: LVS drops a dummy shorted that way,
@@ -525,8 +527,9 @@ def draw_mos_row(layout, name, devices, iso=False):
             if c2 - c1 < h1 + h2 + 0.21 + 1e-6:
                 canvas.box("poly", c1, yc - 0.165, c2, yc + 0.165)
         canvas.box("li", entries[0][0] - 0.165, yc - 0.085, entries[-1][0] + 0.165, yc + 0.085)
-        canvas.box("met1", row_x1, yc - GATE_BAR_HALF, row_x2, yc + GATE_BAR_HALF)
-        bars.append(Bar(net, "met1", yc, row_x1, row_x2))
+        x1, x2 = entries[0][0] - 0.3, entries[-1][0] + 0.3
+        canvas.box("met1", x1, yc - GATE_BAR_HALF, x2, yc + GATE_BAR_HALF)
+        bars.append(Bar(net, "met1", yc, x1, x2))
     lowest = row_y[gate_nets[-1]]
     canvas.box("npc", gate_plan[0][0] - 0.2, lowest - 0.185, gate_plan[-1][0] + gate_plan[-1][1].length + 0.2,
                GATE_ROW_TOP + 0.185)
@@ -544,8 +547,10 @@ def draw_mos_row(layout, name, devices, iso=False):
         via1(canvas, centre, y)
     for net in strap_nets:
         y = strap_y[net]
-        canvas.box("met2", row_x1, y - BAR_HALF, row_x2, y + BAR_HALF)
-        bars.append(Bar(net, "met2", y, row_x1, row_x2))
+        centres = [c for n, c, _ in stubs if n == net]
+        x1, x2 = min(centres) - 0.3, max(centres) + 0.3
+        canvas.box("met2", x1, y - BAR_HALF, x2, y + BAR_HALF)
+        bars.append(Bar(net, "met2", y, x1, x2))
 
     # Wells and threshold implant
     y_top = strap_y[strap_nets[-1]] + 0.3
@@ -661,8 +666,10 @@ def draw_res_row(layout, name, resistors):
             canvas.box("met1", centre - STUB / 2, edge - sign * 0.3, centre + STUB / 2, y + sign * 0.16)
             via1(canvas, centre, y)
         for net in nets:
-            canvas.box("met2", row_x1, ys[net] - BAR_HALF, row_x2, ys[net] + BAR_HALF)
-            bars.append(Bar(net, "met2", ys[net], row_x1, row_x2))
+            centres = [c for n, c, _ in stubs if n == net]
+            x1, x2 = min(centres) - 0.3, max(centres) + 0.3
+            canvas.box("met2", x1, ys[net] - BAR_HALF, x2, ys[net] + BAR_HALF)
+            bars.append(Bar(net, "met2", ys[net], x1, x2))
     y_top = max(b.y for b in bars) + 0.4
     y_bottom = min(b.y for b in bars) - 0.4
     return Row(canvas, bars, row_x1, row_x2, y_bottom, y_top, {b.net for b in bars})
@@ -727,8 +734,10 @@ def draw_cap_row(layout, name, caps):
             canvas.box("met2", centre - 0.16, edge, centre + 0.16, y + sign * 0.16)
             via1(canvas, centre, y)
         for net in nets:
-            canvas.box("met1", row_x1, ys[net] - GATE_BAR_HALF, row_x2, ys[net] + GATE_BAR_HALF)
-            bars.append(Bar(net, "met1", ys[net], row_x1, row_x2))
+            centres = [c for n, c, _ in stubs if n == net]
+            x1, x2 = min(centres) - 0.3, max(centres) + 0.3
+            canvas.box("met1", x1, ys[net] - GATE_BAR_HALF, x2, ys[net] + GATE_BAR_HALF)
+            bars.append(Bar(net, "met1", ys[net], x1, x2))
     y_top = max(b.y for b in bars) + 0.5
     y_bottom = min(b.y for b in bars) - 0.5
     return Row(canvas, bars, row_x1, row_x2, y_bottom, y_top, {b.net for b in bars})
@@ -761,14 +770,14 @@ def row_groups(subckt):
     return sorted(groups.items(), key=lambda item: item[1][0].order)
 
 
-def split_row(devices, row_max):
+def split_row(devices, row_max, finger_max):
     """Split a wide row into rows of about equal width, keeping pairs together."""
     pairs, singles = find_pairs(devices)
     items = [list(pair) for pair in pairs] + [[d] for d in singles]
     items.sort(key=lambda item: min(d.order for d in item))
 
     def width(item):
-        return sum(finger_count(d.w * d.m, len(item) > 1) * (d.l + SD) for d in item)
+        return sum(finger_count(d.w * d.m, len(item) > 1, finger_max) * (d.l + SD) for d in item)
 
     total = sum(width(item) for item in items)
     count = max(1, int(math.ceil(total / row_max)))
@@ -783,8 +792,8 @@ def split_row(devices, row_max):
     return chunks
 
 
-def channel_sides(subckt, nets, left_first, right_first):
-    """Trunk order on each side: named pairs mirror each other, the rest alternate."""
+def channel_sides(nets, left_first, right_first, centres):
+    """Trunk sides: named pairs mirror each other, the rest go to the nearer side."""
     left = [n for n in left_first if n in nets]
     right = [n for n in right_first if n in nets]
     for net in sorted(nets):
@@ -793,24 +802,24 @@ def channel_sides(subckt, nets, left_first, right_first):
         if net.endswith("p") and net[:-1] + "n" in nets:
             left.append(net)
             right.append(net[:-1] + "n")
-    for net in sorted(nets, key=lambda n: (n not in subckt.ports, n)):
+    for net in sorted(nets):
         if net in left or net in right:
             continue
-        (left if len(left) <= len(right) else right).append(net)
+        (left if centres[net] < 0 else right).append(net)
     return left, right
 
 
 def draw_block(layout, subckt, top_ports, bottom_ports, left_first=(), right_first=(), labels=(),
-               row_max=ROW_MAX):
+               row_max=ROW_MAX, finger_max=FINGER_MAX):
     block = Canvas(layout, subckt.name)
     rows = []
     for key, devices in row_groups(subckt):
         name = f"{subckt.name}_row{len(rows)}"
         if key[0] == "mos" and not key[2]:
-            for chunk in split_row(devices, row_max):
-                rows.append(draw_mos_row(layout, f"{subckt.name}_row{len(rows)}", chunk))
+            for chunk in split_row(devices, row_max, finger_max):
+                rows.append(draw_mos_row(layout, f"{subckt.name}_row{len(rows)}", chunk, finger_max))
         elif key[0] == "mos":
-            rows.append(draw_mos_row(layout, name, devices, iso=True))
+            rows.append(draw_mos_row(layout, name, devices, finger_max, iso=True))
         elif key[0] == "res":
             rows.append(draw_res_row(layout, name, devices))
         else:
@@ -843,7 +852,11 @@ def draw_block(layout, subckt, top_ports, bottom_ports, left_first=(), right_fir
             places.setdefault(bar.net, []).append((bar, dx, dy))
     ports = set(subckt.ports)
     trunk_nets = [n for n, where in places.items() if len(where) > 1 or n in ports]
-    left, right = channel_sides(subckt, trunk_nets, left_first, right_first)
+    centres = {}
+    for net in trunk_nets:
+        xs = [(bar.x1 + bar.x2) / 2 + dx for bar, dx, _ in places[net]]
+        centres[net] = sum(xs) / len(xs)
+    left, right = channel_sides(trunk_nets, left_first, right_first, centres)
     y_top = height + 2.0
     y_bottom = -2.0
     spans = {}
@@ -942,7 +955,8 @@ def draw_core(netlist):
                            bottom_ports=list(xor_out) + list(xor_supplies),
                            left_first=list(xor_a), right_first=list(xor_b), labels=["tail"])
     outbuf_block = draw_block(layout, outbuf_sub, top_ports=[outbuf_sub.ports[0], outbuf_sub.ports[1]] +
-                              outbuf_sub.ports[-3:], bottom_ports=outbuf_sub.ports[2:6])
+                              outbuf_sub.ports[-3:], bottom_ports=outbuf_sub.ports[2:6],
+                              finger_max=OUTBUF_FINGER_MAX)
     for name, block in (("interp", interp), ("xor", xor_block), ("outbuf", outbuf_block)):
         print(f"layout: {name} {block.x2 - block.x1:.1f} x {block.y2 - block.y1:.1f} um")
 
@@ -1046,7 +1060,7 @@ def draw_core(netlist):
             if node in core_sub.ports:
                 top.box(layer + "_pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     for net, (x, y) in xor_block.labels.items():
-        top.label("met3_text", f"xor_{net}", x, y + xor_y)
+        top.label("met3_text", f"xxor_{net}", x, y + xor_y)
     missing = [p for p in core_sub.ports if p not in labels]
     if missing:
         raise ValueError(f"core ports {missing} are not brought out")
