@@ -25,7 +25,7 @@ doubler: setup
 	signoff sim signoff/damsel.toml func --corner tt
 	signoff sim signoff/damsel.toml spur --corner tt --samples 0
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \

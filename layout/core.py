@@ -238,11 +238,10 @@ class Bar:
 
 
 class Row:
-    def __init__(self, canvas, bars, x1, x2, y1, y2, nets_in_row, wells=None):
+    def __init__(self, canvas, bars, x1, x2, y1, y2, wells=None):
         self.canvas = canvas
         self.bars = bars
         self.x1, self.x2, self.y1, self.y2 = x1, x2, y1, y2
-        self.nets = nets_in_row
         self.wells = wells or {}
 
 
@@ -498,8 +497,6 @@ def draw_mos_row(layout, name, devices, finger_max, iso=False):
             x += 0.8
             tap("vdd", x, diff_implant)
             x += TAP_WIDTH + 0.8
-        else:
-            x += 0.0
     row_x2 = x - (0.8 if iso else 0.0)
     row_x1 = 0.0
 
@@ -583,8 +580,7 @@ def draw_mos_row(layout, name, devices, finger_max, iso=False):
         y_top = max(y_top, deep_top + 0.8)
         wells["nwell"] = (deep_bottom - 0.4, deep_top + 0.4)
         wells["dnwell"] = (deep_bottom, deep_top)
-    nets = set(strap_nets) | set(gate_nets)
-    return Row(canvas, bars, row_x1, row_x2, y_bottom, y_top, nets, wells)
+    return Row(canvas, bars, row_x1, row_x2, y_bottom, y_top, wells)
 
 
 # Resistor rows
@@ -672,7 +668,7 @@ def draw_res_row(layout, name, resistors):
             bars.append(Bar(net, "met2", ys[net], x1, x2))
     y_top = max(b.y for b in bars) + 0.4
     y_bottom = min(b.y for b in bars) - 0.4
-    return Row(canvas, bars, row_x1, row_x2, y_bottom, y_top, {b.net for b in bars})
+    return Row(canvas, bars, row_x1, row_x2, y_bottom, y_top)
 
 
 # MIM capacitor rows
@@ -740,7 +736,7 @@ def draw_cap_row(layout, name, caps):
             bars.append(Bar(net, "met1", ys[net], x1, x2))
     y_top = max(b.y for b in bars) + 0.5
     y_bottom = min(b.y for b in bars) - 0.5
-    return Row(canvas, bars, row_x1, row_x2, y_bottom, y_top, {b.net for b in bars})
+    return Row(canvas, bars, row_x1, row_x2, y_bottom, y_top)
 
 
 # Blocks
@@ -944,7 +940,9 @@ def draw_core(netlist):
     outbuf_sub = netlist[outbuf_inst.model]
 
     # Draw each block once
-    interp_outputs = interp_sub.ports[-5:-3]
+    # Keep the outputs on the side that faces the XOR
+    interp_outputs = [delayed.nodes.index(xor_inst.nodes[2]), delayed.nodes.index(xor_inst.nodes[3])]
+    interp_outputs = [interp_sub.ports[k] for k in interp_outputs]
     interp = draw_block(layout, interp_sub, top_ports=[p for p in interp_sub.ports], bottom_ports=[],
                         left_first=interp_outputs, row_max=INTERP_ROW_MAX)
     xor_ports = xor_sub.ports
