@@ -57,7 +57,7 @@ FINGER_MAX = 30.0
 OUTBUF_FINGER_MAX = 6.0
 ROW_MAX = 40.0
 # Narrower rows make the interpolators about as tall as the XOR over the output buffer
-INTERP_ROW_MAX = 16.0
+INTERP_ROW_MAX = 20.0
 TAP_RUN = 20.0
 
 SUPPLIES = ("vdd", "vss")

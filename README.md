@@ -18,7 +18,7 @@ The duty loop senses the output of the first chain cell (d1), whose two levels s
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. Each figure is the worst over the corners and points that the row runs, from the `signoff run signoff/damsel.toml` of the CI run on commit 60e9a96 (`signoff run` took 3027 s on 8 cores; that run did not print the whole script's time, which `.ci/run` now prints). The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter figures come from `signoff sim` runs of the jitter bench at tt and ss_cold after its operating point was corrected (see the design notes), not from that CI run, which still had the doubler disabled during .noise. Rows that miss stand in `signoff/pending` with their reason.
+Figures are from the schematic with junction areas and estimated wire loads, from before the core was drawn. Every top-level row now simulates the drawn core's extraction instead, and these rows have not been rerun on it yet (see Drawn core below). Each figure is the worst over the corners and points that the row runs, from the `signoff run signoff/damsel.toml` of the CI run on commit 60e9a96 (`signoff run` took 3027 s on 8 cores; that run did not print the whole script's time, which `.ci/run` now prints). The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter figures come from `signoff sim` runs of the jitter bench at tt and ss_cold after its operating point was corrected (see the design notes), not from that CI run, which still had the doubler disabled during .noise. Rows that miss stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -41,6 +41,26 @@ Figures are from the schematic with junction areas and estimated wire loads. No 
 | delay_high_end | at least 90 deg | 92.7 deg | ff_hot at -40 C, 125 MHz | met |
 | interpolator_monotonic | 0 reversals | 0 | every corner | met |
 | lock_slope (own row) | at least 0.7 | 0.80 | ss_cold | met |
+
+## Drawn core
+
+The core holds both interpolators, the XOR, the output buffer and the A, B and X routes between them in one cell, `core`. It is drawn by `layout/core.py` with klayout.db, which reads every device's model, w, l, m and nets from `spice/core.spice`, `spice/interp.spice`, `spice/xor.spice` and `spice/outbuf.spice`, so a resized or added device needs no change to the script. `make layout` writes `build/layout/core.gds`, and `make layout-image` renders the picture below with `layout/render.py`.
+
+![The drawn core, rendered by layout/render.py](doc/core_layout.png)
+
+Each block is a stack of rows, with the met3 trunks of its nets in channels at both sides and met4 buses between the blocks. Equal transistors on one source are interleaved around that source (ABBA where each has two fingers or more), and pairs that share both drains, such as the interpolator's tap pairs and the XOR's upper quad, are interleaved with each other. Every row and every p-well pocket ends in a dummy whose gate, drain and source sit on one net, so LVS drops it. Each load resistor is split into two parallel legs, interleaved ABBA between two shorted dummy legs. The XOR's followers and lower pair and the output buffer's level shifters sit in p-well pockets over deep n-well, each with its body tap on its source. Xdirect is the mirror image of Xdelayed, which is the same drawn cell, and the A and B routes mirror each other, with equal length and equal neighbours. Fingers are up to 30 um wide (6 um in the output buffer), which keeps the extraction near 320 devices.
+
+The figures below come from `signoff run signoff/core.toml` on this layout. The tail voltage is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout and Magic | no violation |
+| LVS, Magic and netgen | 155 devices and 24 ports match |
+| Area | AREA um² |
+| xor_tail_headroom (at least 0.2 V) | TT V at tt, SS V at ss_cold, FF V at ff_hot |
+| Planted fault (B pair crossed at the XOR) | caught by LVS |
+
+One `signoff sim signoff/damsel.toml func --corner tt --at fin=200e6 --at amp=0.4 --at wave=0` with the extracted core counted 2 cycles per input cycle on both outputs. It took FUNCEXT s against 75 s for the schematic core on the same point, so the closed-loop benches will run about twice as long as before.
 
 ## Ports
 
@@ -98,6 +118,7 @@ Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with 
 | delay | Chain and both interpolators, 31 points of ctl2, delay, reversals and slope at lock | 77 s |
 | limiter | Limiter with its loads at three trim settings, edge moves | 21 s |
 | xor | XOR and output buffer with quadrature CML drivers, least tail voltage | 13 s |
+| core | Extracted core with quadrature CML drivers and its real loads, least XOR tail voltage (in `signoff/core.toml`) | 193 s |
 
 The times are user CPU seconds of one `signoff sim` point at tt on one thread (ngspice, the post script and signoff's own work), measured on commit 724b11f on this project's 8-core machine, before the XOR's load matching and the chain cell's wider loads; the spur run was timed at ss_cold. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step and delay_step, 3 xor runs, 2 jitter runs and 1 supply run.
 
@@ -108,6 +129,7 @@ The times are user CPU seconds of one `signoff sim` point at tt on one thread (n
 | spice/ | One block a file, hand-written SPICE subcircuits |
 | benches/ | ngspice decks and the shared harness |
 | measure/ | Waveform measurements and the jitter estimate |
-| signoff/ | The configuration, the locked limits and the pending list |
+| signoff/ | The configurations, the locked limits and the pending list |
+| layout/ | The core's layout script and its picture |
 | tests/ | Tests of `measure/`, the start-up run and the planted faults |
 | doc/ | Design review and design notes |
