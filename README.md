@@ -48,7 +48,7 @@ The core holds both interpolators, the XOR, the output buffer and the A, B and X
 
 ![The drawn core, rendered by layout/render.py](doc/core_layout.png)
 
-Each block is a stack of rows, with the met3 trunks of its nets in channels at both sides and met4 buses between the blocks. Equal transistors on one source are interleaved around that source (ABBA where each has two fingers or more), and pairs that share both drains, such as the interpolator's tap pairs and the XOR's upper quad, are interleaved with each other. Every row and every p-well pocket ends in a dummy whose gate, drain and source sit on one net, so LVS drops it. Each load resistor is split into two parallel legs, interleaved ABBA between two shorted dummy legs. The XOR's followers and lower pair and the output buffer's level shifters sit in p-well pockets over deep n-well, each with its body tap on its source. Xdirect is the mirror image of Xdelayed, which is the same drawn cell, and the A and B routes mirror each other, with equal length and equal neighbours. Fingers are up to 30 um wide (6 um in the output buffer), which keeps the extraction near 320 devices.
+Each block is a stack of rows, with the met3 trunks of its nets in channels at both sides and met4 buses between the blocks. Equal transistors on one source are interleaved around that source (ABBA where each has two fingers or more), and pairs that share both drains, such as the interpolator's tap pairs and the XOR's upper quad, are interleaved with each other. Every row and every p-well pocket ends in a dummy whose gate, drain and source sit on one net, so LVS drops it. Each load resistor is split into two parallel legs, interleaved ABBA between two shorted dummy legs. The XOR's followers and lower pair and the output buffer's level shifters sit in p-well pockets over deep n-well, each with its body tap on its source. Xdirect is the mirror image of Xdelayed, which is the same drawn cell, and the A and B routes mirror each other, with equal length and equal neighbours. Fingers are up to 30 um wide (6 um in the output buffer), which keeps the extraction near 350 devices.
 
 The figures below come from `signoff run signoff/core.toml` on this layout. The tail voltage is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
 
@@ -56,11 +56,11 @@ The figures below come from `signoff run signoff/core.toml` on this layout. The 
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS, Magic and netgen | 155 devices and 24 ports match |
-| Area | AREA um² |
-| xor_tail_headroom (at least 0.2 V) | TT V at tt, SS V at ss_cold, FF V at ff_hot |
+| Area | 41716 um² |
+| xor_tail_headroom (at least 0.2 V) | 0.533 V at tt, 0.223 V at ss_cold, 0.865 V at ff_hot |
 | Planted fault (B pair crossed at the XOR) | caught by LVS |
 
-One `signoff sim signoff/damsel.toml func --corner tt --at fin=200e6 --at amp=0.4 --at wave=0` with the extracted core counted 2 cycles per input cycle on both outputs. It took FUNCEXT s against 75 s for the schematic core on the same point, so the closed-loop benches will run about twice as long as before.
+One `signoff sim signoff/damsel.toml func --corner tt --at fin=200e6 --at amp=0.4 --at wave=0` with the extracted core counted 2 cycles per input cycle on both outputs. It took 131 s against 75 s for the schematic core on the same point, so the closed-loop benches will run about twice as long as before.
 
 ## Ports
 
