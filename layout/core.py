@@ -57,7 +57,7 @@ FINGER_MAX = 30.0
 OUTBUF_FINGER_MAX = 6.0
 ROW_MAX = 40.0
 # Narrower rows make the interpolators about as tall as the XOR over the output buffer
-INTERP_ROW_MAX = 20.0
+INTERP_ROW_MAX = 60.0
 TAP_RUN = 20.0
 
 SUPPLIES = ("vdd", "vss")
@@ -591,28 +591,35 @@ def resistor_legs(resistors):
     groups = []
     for resistor in resistors:
         for group in groups:
-            if (group[0].w, group[0].l) == (resistor.w, resistor.l):
+            if (group[0].w, group[0].l, group[0].m) == (resistor.w, resistor.l, resistor.m):
                 group.append(resistor)
                 break
         else:
             groups.append([resistor])
     for group in groups:
-        count = 2 if len(group) > 1 and group[0].w / 2 >= 0.35 else 1
-        width = snap(group[0].w / count)
-        order = []
-        for k in range(count):
-            order.extend(group if k % 2 == 0 else group[::-1])
-        dummy_net = group[0].nodes[0]
-        legs.append((None, dummy_net, dummy_net, width, group[0].l * group[0].m))
-        for resistor in order:
-            legs.append((resistor, resistor.nodes[0], resistor.nodes[1], width, resistor.l))
-        legs.append((None, dummy_net, dummy_net, width, group[0].l * group[0].m))
+        split = 2 if len(group) > 1 and group[0].m == 1 and group[0].w / 2 >= 0.35 else 1
+        width = snap(group[0].w / split)
+        for k in range(split * group[0].m):
+            for resistor in (group if k % 2 == 0 else group[::-1]):
+                legs.append((resistor, resistor.nodes[0], resistor.nodes[1], width, resistor.l))
     return legs
 
 
-def draw_res_row(layout, name, resistors):
+def split_legs(legs, row_max):
+    """Cut a long run of legs into rows of about equal width."""
+    total = sum(width + LEG_GAP for *_, width, _ in legs)
+    count = max(1, int(math.ceil(total / row_max)))
+    size = int(math.ceil(len(legs) / count))
+    return [legs[k:k + size] for k in range(0, len(legs), size)]
+
+
+def draw_res_row(layout, name, real_legs):
     canvas = Canvas(layout, name)
-    legs = resistor_legs(resistors)
+
+    # Add a shorted dummy leg at each end
+    first, last = real_legs[0], real_legs[-1]
+    legs = ([(None, first[1], first[1], first[3], first[4])] + real_legs +
+            [(None, last[1], last[1], last[3], last[4])])
     longest = max(length for *_, length in legs)
     x = 0.0
     top_stubs = []
@@ -817,7 +824,8 @@ def draw_block(layout, subckt, top_ports, bottom_ports, left_first=(), right_fir
         elif key[0] == "mos":
             rows.append(draw_mos_row(layout, name, devices, finger_max, iso=True))
         elif key[0] == "res":
-            rows.append(draw_res_row(layout, name, devices))
+            for chunk in split_legs(resistor_legs(devices), row_max):
+                rows.append(draw_res_row(layout, f"{subckt.name}_row{len(rows)}", chunk))
         else:
             rows.append(draw_cap_row(layout, name, devices))
 
