@@ -56,8 +56,8 @@ FINGER_MAX = 30.0
 # Short fingers keep the output buffer's rows close, so its CMOS nets stay light
 OUTBUF_FINGER_MAX = 6.0
 ROW_MAX = 40.0
-# Narrower rows make the interpolators about as tall as the XOR over the output buffer
-INTERP_ROW_MAX = 60.0
+# Narrow rows keep every interpolator finger within the latch-up distance of a tap column
+INTERP_ROW_MAX = 20.0
 TAP_RUN = 20.0
 
 SUPPLIES = ("vdd", "vss")
@@ -371,8 +371,9 @@ def join_pieces(pieces):
         if segments:
             last = segments[-1]
             for candidate in (piece, piece.flipped()):
+                length = sum(g.length + SD for g in last.gates + candidate.gates)
                 if (candidate.regions[0] == last.regions[-1] and abs(candidate.width - last.width) < 1e-6
-                        and candidate.model == last.model):
+                        and candidate.model == last.model and length < TAP_RUN):
                     last.regions.extend(candidate.regions[1:])
                     last.gates.extend(candidate.gates)
                     break
