@@ -50,7 +50,7 @@ The core holds both interpolators, the XOR, the output buffer and the A, B and X
 
 Each block is a stack of rows, with the met3 trunks of its nets in channels at both sides and met4 buses between the blocks. Equal transistors on one source are interleaved around that source (ABBA where each has two fingers or more), and pairs that share both drains, such as the interpolator's tap pairs and the XOR's upper quad, are interleaved with each other. Every row and every p-well pocket ends in a dummy whose gate, drain and source sit on one net, so LVS drops it. Each load resistor is split into two parallel legs, interleaved ABBA between two shorted dummy legs. The XOR's followers and lower pair and the output buffer's level shifters sit in p-well pockets over deep n-well, each with its body tap on its source. Xdirect is the mirror image of Xdelayed, which is the same drawn cell, and the A and B routes mirror each other, with equal length and equal neighbours. Fingers are up to 30 um wide (6 um in the output buffer), which keeps the extraction near 350 devices.
 
-The figures below come from `signoff run signoff/core.toml` on this layout. The tail voltage is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
+The figures below come from `signoff run signoff/core.toml` on the layout of the block sizes before the signal pairs were resized for 1 mV of offset. The resized core passes DRC and LVS, but its area and tail voltage have not been taken again. The tail voltage is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
 
 | Check | Result |
 |---|---|
