@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test doubler signoff startup crossings clean
+.PHONY: setup test layout layout-image doubler signoff startup crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -11,12 +11,21 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Draw the core from its netlists
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout/core.gds
+
+# Picture of the core for the README
+layout-image: layout
+	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
+
 # Run the whole doubler at typical and print its figures
 doubler: setup
 	signoff sim signoff/damsel.toml func --corner tt
 	signoff sim signoff/damsel.toml spur --corner tt --samples 0
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
