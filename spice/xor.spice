@@ -8,8 +8,8 @@
 Xfollowp vdd bp shiftp shiftp sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
 Xfollown vdd bn shiftn shiftn sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * 25 uA from long devices, since a 6% mismatch of these currents moves a weak-inversion follower by 2 mV
-Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Bypass followers
 * Carry the edges past the followers with MIM, since 25 uA alone slews the lower pair's gates far too slowly.
