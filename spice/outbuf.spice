@@ -7,7 +7,7 @@
 Xdrivep outn inp drive_tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 Xdriven outp inn drive_tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 1 mA
-Xdrive_tail drive_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdrive_tail drive_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 550 ohm, 0.55 V swing
 XRloadp vdd outp vss sky130_fd_pr__res_high_po w=2 l=2.15
 XRloadn vdd outn vss sky130_fd_pr__res_high_po w=2 l=2.15
@@ -18,15 +18,15 @@ XRloadn vdd outn vss sky130_fd_pr__res_high_po w=2 l=2.15
 Xshiftp vdd inp shiftp shiftp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xshiftn vdd inn shiftn shiftn sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 0.1 mA
-Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Convert to single ended
 * lvt for tail headroom
 Xconvp mirror shiftp convert_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xconvn convert shiftn convert_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 0.4 mA
-Xconvert_tail convert_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xconvert_tail convert_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 0.2 mA each at low Vsg
 Xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xmirror_out convert mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

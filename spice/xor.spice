@@ -23,7 +23,7 @@ XCbypassn bn shiftn sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
 Xlowerp crossp shiftp tail tail sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
 Xlowern crossn shiftn tail tail sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
 * 1.5 mA
-Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * Switch on A
 * full switching at 0.3 V swing and 0.75 mA, 60 um2 for about 1.3 mV of pair offset (sigma)
@@ -36,8 +36,8 @@ Xupper4 outn ap crossn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34
 * A lower-pair switch must recharge crossp and crossn through a quad pair whose current falls to zero,
 * which delayed B's edges by about 120 ps against A's. 0.15 mA into each node keeps both quad pairs on
 * and cancels in the differential output.
-Xbleedp crossp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xbleedn crossn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbleedp crossp nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xbleedn crossn nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Load outputs
 * 225 ohm, 0.34 V swing at 1.5 mA, so that the low resistors at ff and 100 C still give 0.25 V
