@@ -4,19 +4,23 @@ DAMSEL duty loop step bench
 .include $ROOT/spice/damsel.spice
 .include $ROOT/benches/harness.inc
 .param fin=200e6 amp=0.4 ten=5n
-.param tstep={ten + ceil(0.8u*fin)/fin - 0.1/fin}
+* settle 1 us from enable, restart, lead in for 0.4 us
+.param tsettled={ceil((ten + 1u)*fin)/fin} tlead=400n
+.param tstep={ceil(tlead*fin)/fin - 0.1/fin}
 .param tstop={tstep + 0.8u}
 .csparam fin={fin}
+.csparam tsettled={tsettled}
 .csparam tstep={tstep}
 .csparam tstop={tstop}
+.include $ROOT/benches/restart.inc
 
-* duty steps from 50 to 55 percent between cycles
+* duty steps from 50 to 55 percent between cycles, only after the restart
+.param tchange={restarted ? tstep : 1}
 Vbefore before 0 pulse({-amp} {amp} 0 200p 200p {0.50/fin-200p} {1/fin})
 Vafter after 0 pulse({-amp} {amp} 0 200p 200p {0.55/fin-200p} {1/fin})
-Bsource source 0 v = time < {tstep} ? v(before) : v(after)
+Bsource source 0 v = time < {tchange} ? v(before) : v(after)
 
 .control
-set num_threads=1
 save v(xdut.ctl1)
 tran 2p $&tstop 0 50p
 wrdata wave.txt v(xdut.ctl1)

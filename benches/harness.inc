@@ -1,12 +1,12 @@
 * DAMSEL bench harness
 
 * supplies and bias
-.param endc=0
+.param endc=0 restarted=0
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Ibias vdd ibias 50u
-* enable rises at ten; endc=1 holds it high for .op and .noise
-Ven en 0 dc {vdd*endc} pwl(0 0 {ten} 0 {ten+200p} {vdd})
+* enable rises at ten; endc=1 holds it high for .op and .noise, restarted=1 for a whole transient
+Ven en 0 dc {vdd*endc} pwl(0 {vdd*restarted} {ten} {vdd*restarted} {ten+200p} {vdd})
 
 * clock through 50 ohm
 Rsource source clk_in 50

@@ -4,17 +4,21 @@ DAMSEL spur bench
 .include $ROOT/spice/damsel.spice
 .include $ROOT/benches/harness.inc
 .param fin=200e6 amp=0.4 ten=5n
-.param tstop={ten + 1u + 16/fin}
+* settle 1 us from enable, restart, lead in for 0.4 us
+.param tsettled={ceil((ten + 1u)*fin)/fin} tlead=400n
+.param tstop={ceil(tlead*fin)/fin + 16/fin}
 .csparam fin={fin}
+.csparam tsettled={tsettled}
 .csparam tstop={tstop}
+.include $ROOT/benches/restart.inc
 
 * sine input
 Vsine source 0 sin(0 {amp} {fin})
 
 .control
-set num_threads=1
 save v(out_p) v(out_n) v(out_cmos)
-tran 2p $&tstop 0 50p
+let tkeep = tstop - 17/fin
+tran 2p $&tstop $&tkeep 50p
 let outd = v(out_p) - v(out_n)
 wrdata wave.txt outd v(out_cmos)
 echo "fin $&fin" > params.txt

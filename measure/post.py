@@ -76,7 +76,8 @@ def step(folder, column):
     period, step_time, stop, window = need(params, "period", "tstep", "tstop", "window")
     time, wave = waveform.load(os.path.join(folder, "wave.txt"), [column])
     overshoot = waveform.overshoot_pct(time, wave[column], period, step_time, stop, window)
-    return [("overshoot_pct", overshoot)]
+    drift = waveform.pre_step_drift_pct(time, wave[column], period, step_time, stop, window)
+    return [("overshoot_pct", overshoot), ("pre_step_drift_pct", drift)]
 
 
 def supply(folder):

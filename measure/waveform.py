@@ -142,6 +142,20 @@ def overshoot_pct(time, value, period, step_time, stop, settle_window):
     return max(0.0, beyond.max()) / abs(change) * 100
 
 
+def pre_step_drift_pct(time, value, period, step_time, stop, settle_window):
+    """Drift over settle_window before a step, from a straight-line fit, as a share of the step's change."""
+    grid, smooth = cycle_mean(time, value, period, time[0], stop)
+    inside = (grid > step_time - settle_window) & (grid <= step_time)
+    final = smooth[grid > stop - settle_window]
+    if np.count_nonzero(inside) < 2 or len(final) == 0:
+        raise MeasureError("step window has no samples")
+    slope = np.polyfit(grid[inside], smooth[inside], 1)[0]
+    change = final.mean() - smooth[inside].mean()
+    if change == 0:
+        raise MeasureError("the step moved nothing")
+    return abs(slope * settle_window) / abs(change) * 100
+
+
 def rms_sum(values):
     """Root of the sum of squares."""
     values = np.asarray(values, dtype=float)

@@ -99,3 +99,12 @@ def test_main_exits_nonzero_on_error(tmp_path, monkeypatch, capsys):
     assert post.main(["post", "spur"]) == 1
     assert "measure error" in capsys.readouterr().err
     assert post.main(["post", "nobench"]) == 2
+
+
+def test_step_reports_overshoot_and_drift(tmp_path):
+    time = np.linspace(0, 2e-6, 20001)
+    ctl2 = np.where(time < 1.01e-6, 0.75, 0.77)
+    write(tmp_path, {"period": PERIOD, "tstep": 1e-6, "tstop": 2e-6, "window": 100e-9}, [time, ctl2])
+    named = figures(post.BENCHES["delay_step"](str(tmp_path)))
+    assert named["overshoot_pct"] == [pytest.approx(0.0, abs=1e-9)]
+    assert named["pre_step_drift_pct"] == [pytest.approx(0.0, abs=1e-6)]

@@ -184,6 +184,22 @@ def test_overshoot_no_change():
         waveform.overshoot_pct(time, value, PERIOD, 1e-6, 2e-6, 0.3e-6)
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_pre_step_drift_known(direction):
+    # 10 mV/us of drift before a step to a flat 50 mV away
+    time = np.linspace(0, 2e-6, 20001)
+    step_time = 1e-6
+    value = np.where(time < step_time, 0.9 + direction * 1e-2 * time / 1e-6, 0.9 + direction * 0.05)
+    measured = waveform.pre_step_drift_pct(time, value, PERIOD, step_time, 2e-6, 0.1e-6)
+    change = 0.05 - 1e-2 * 0.95
+    assert measured == pytest.approx(1e-3 / change * 100, rel=0.02)
+
+
+def test_pre_step_drift_flat():
+    time, value, step_time = step_response(1, 0.05)
+    assert waveform.pre_step_drift_pct(time, value, PERIOD, step_time, 4e-6, 0.3e-6) < 0.01
+
+
 def test_rms_sum():
     assert waveform.rms_sum([300e-15, 400e-15]) == pytest.approx(500e-15)
     assert waveform.rms_sum([400e-15, 300e-15]) == pytest.approx(500e-15)
