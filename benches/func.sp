@@ -16,7 +16,8 @@ Vsquare source sine pulse({-wave*amp} {wave*amp} 0 200p 200p {0.5/fin-200p} {1/f
 .control
 set num_threads=1
 save v(out_p) v(out_n) v(out_cmos)
-tran 2p $&tstop 0 50p
+let tkeep = tstop - 22/fin
+tran 2p $&tstop $&tkeep 50p
 let outd = v(out_p) - v(out_n)
 wrdata wave.txt outd v(out_cmos)
 echo "fin $&fin" > params.txt

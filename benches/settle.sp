@@ -15,7 +15,8 @@ Vsquare source 0 pulse({-amp} {amp} 0 200p 200p {duty/fin-200p} {1/fin})
 .control
 set num_threads=1
 save v(xdut.limp) v(xdut.limn) v(out_cmos)
-tran 2p $&tstop 0 50p
+let tkeep = tstop - 10/fin
+tran 2p $&tstop $&tkeep 50p
 let limd = v(xdut.limp) - v(xdut.limn)
 wrdata wave.txt limd v(out_cmos)
 echo "fin $&fin" > params.txt
