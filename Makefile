@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test doubler signoff startup crossings clean
+.PHONY: setup test doubler signoff startup crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -26,6 +26,14 @@ signoff: setup
 startup: setup
 	mkdir -p build/records
 	bash tests/startup.sh | tee build/records/startup.txt
+
+# Run the block benches and the doubling bench once at each corner crossing
+crossings: setup
+	bash tests/crossings.sh
+
+# Draw the spur bench's f_in spur over 30 samples of another seed than CI's
+mismatch: setup
+	bash tests/mismatch.sh
 
 clean:
 	rm -rf build
