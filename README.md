@@ -67,7 +67,19 @@ Run the tests of the measurement code:
 
     make test
 
-Both commands install their Python packages (numpy, pytest) first. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests. `make startup` starts the delay loop from each end of ctl2 at the slowest and fastest cells and writes `build/records/startup.txt`.
+Both commands install their Python packages (numpy, pytest) first. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests.
+
+Three longer runs stay out of CI and write their records, failures too, under `build/records/`:
+
+| Command | What it runs | Record |
+|---|---|---|
+| `make startup` | The delay loop from each end of ctl2 at the slowest and fastest cells | `startup.txt` |
+| `make crossings` | The limiter, delay and xor benches and the doubling bench once at each corner crossing | `crossings.txt` |
+| `make mismatch` | The spur bench at tt and ss_cold, 200 MHz, over 30 mismatch samples of seed 1, and the 3 sigma f_in spur | `mismatch.txt` |
+
+`signoff run` skips a bench that no row uses, so the `startup` bench runs only under `make startup`. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
+
+`make mismatch` draws with `signoff sim --seed 1`, which gives samples 10001 onwards, while CI's rows use samples 1 to 8. Set `SAMPLES=2` to try the target quickly. The spectrum gives the size of each sample's f_in spur but not its sign, so the record turns each figure into the pulse alternation that would give it on ideal edges, takes the RMS of that alternation over the samples as its sigma with the mean taken as zero, and states the spur at 3 sigma. It also lists the mean and sigma of the figures in dB.
 
 ## Start-up from the ends of ctl2
 
@@ -88,18 +100,41 @@ Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with 
 
 | Bench | What one run does | CPU time of one run |
 |---|---|---|
-| func | Whole doubler from enable, 0.3 us plus 20 input cycles, counts full-swing cycles on both outputs | 29 s |
-| spur | Whole doubler from enable, 1 us plus 16 input cycles, DFT of both outputs at f_in, 2 f_in and 4 f_in | 143 s (ss_cold, 200 MHz, -40 C) |
-| settle | Whole doubler from enable with a 45% or 55% square input, duty of the limiter and out_cmos over the last 8 cycles before 1 us | 124 s |
-| duty_step | Whole doubler, 5-point input duty step at 0.8 us, overshoot of ctl1 | 200 s |
-| delay_step | Whole doubler, 5% period step toward the band centre at 0.8 us, overshoot of ctl2 | 182 s |
-| supply | Whole doubler at 200 MHz, mean vdd current over 16 cycles after 1 us | 141 s |
+| func | Whole doubler from enable, 0.3 us plus 20 input cycles, counts full-swing cycles on both outputs | 80 s |
+| spur | Settles from enable and restarts, then a DFT of both outputs over 16 whole input cycles at f_in, 2 f_in and 4 f_in | 115 s |
+| settle | Whole doubler from enable with a 45% or 55% square input, duty of the limiter and out_cmos over the last 8 cycles before 1 us | 168 s |
+| duty_step | Settles from enable and restarts, then a 5-point input duty step, overshoot of ctl1 over the next 0.8 us | 252 s |
+| delay_step | Settles from enable and restarts, then a 5% period step toward the band centre, overshoot of ctl2 over the next 0.8 us | 172 s |
+| supply | Settles from enable at 200 MHz and restarts, then the mean vdd current over 16 cycles | 163 s |
 | jitter | Settled transient for the crossing slopes, then .noise of each stage at the balanced point | 150 s |
 | delay | Chain and both interpolators, 31 points of ctl2, delay, reversals and slope at lock | 77 s |
 | limiter | Limiter with its loads at three trim settings, edge moves | 21 s |
 | xor | XOR and output buffer with quadrature CML drivers, least tail voltage | 13 s |
 
-The times are user CPU seconds of one `signoff sim` point at tt on one thread (ngspice, the post script and signoff's own work), measured on commit 724b11f on this project's 8-core machine, before the XOR's load matching and the chain cell's wider loads; the spur run was timed at ss_cold. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step and delay_step, 3 xor runs, 2 jitter runs and 1 supply run.
+The times are user CPU seconds of one `signoff sim` point at tt and 200 MHz on one thread (ngspice, the post script and signoff's own work). The first six were measured on the decks of commit 8cacf05 on this project's shared 8-core machine while other work ran on it, each beside the deck that it replaced, which took 96, 136, 211, 278, 187 and 192 s in the same runs. settle and func changed only in the cycles that they keep, yet ran 20% and 16% faster than their old decks, so read a difference of that size as noise. The last four were measured on commit 724b11f. No whole `signoff run` was made after the change, so CI's new time is not measured here. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step and delay_step, 3 xor runs, 2 jitter runs and 1 supply run. The decks keep only the nodes and the cycles that are measured.
+
+### Restart from the settled loops
+
+The spur, step and supply benches settle the doubler from enable for 1 us, then restart it from where settling left it and lead in for 0.4 us before they measure. Settling runs with a 100 ps step limit, half the cost of the benches' own 50 ps, and the lead-in runs at 50 ps. The restart holds 39 nodes at their settled values for the operating point: both integrators, both sensing filters and the duty loop's replica, the input coupling, the limiter, the chain taps and the outputs (see `benches/restart.inc`). signoff keeps a run's mismatch sample across ngspice's reset, so settling and measuring see the same sample.
+
+The four filtered thresholds restart at their operating-point values instead. They are their settled values, but the kick that enable gives them takes about 2 us to die, and ctl2 follows them. At tt and 200 MHz, ctl2 still drifted by 0.25 mV per 100 ns at 2 us in a continuous run, and the old delay_step bench read a drift of 21.6% of its step's change over the 100 ns before its step. The step benches now print that drift as `pre_step_drift_pct`.
+
+The limit on the settling step was chosen by its effect on where settling ends. Against a 50 ps limit, a 200 ps limit moved ctl2 at the end of settling by 22 mV at tt, more than the lead-in can take back, so it was not used. A 100 ps limit moved it by 3.7 mV. At the end of the lead-in ctl2 lay within 0.3 mV of its settled value at tt, and at ff_hot it came back from 9 mV away within 150 ns.
+
+Each restarted bench was compared with a continuous run of its old deck with the window or the step moved late enough for ctl2 to settle, at 200 MHz, from `signoff sim` runs of the decks of commit fce46a2:
+
+| Figure | Corner | Continuous run | Restarted run | Old bench, 1 us from enable |
+|---|---|---|---|---|
+| spur, CML and CMOS f_in spur | tt | 48.53 and 60.52 dBc (window ending at 2.09 us) | 48.55 and 60.78 dBc | 48.66 and 46.07 dBc |
+| spur, 4 f_in spur | tt | 39.96 dBc | 40.16 dBc | 48.48 dBc |
+| spur, CML and CMOS f_in spur | ss_cold | 48.57 and 62.81 dBc | 48.60 and 56.07 dBc | |
+| spur, 4 f_in spur | ss_cold | 36.88 dBc | 37.60 dBc | |
+| duty_step, overshoot | tt | 0.84% (step at 2 us) | 0.84% | 0.85% |
+| duty_step, overshoot | ss_cold | 6.51% | 6.51% | |
+| delay_step, overshoot | tt | 20.2% (step at 3 us) | 20.9% | 6.7% |
+| delay_step, overshoot | ss_cold | 9.0% | 5.2% | |
+
+The f_in and 4 f_in figures that the rows read agree within 0.7 dB. The CMOS f_in spur lies 56 to 63 dBc down, where small changes in the settled state move it by several dB, and in the restarted runs it never set fin_dbc. The duty loop's overshoot agrees exactly. The delay loop's overshoot at tt agrees within 0.7 points. At ss_cold the settled ctl2 wanders by about 0.25 mV over a few hundred ns, which is 2% of the step's 11.5 mV change in each of the two windows that the overshoot compares, and a restart with a 1.2 us lead-in read 6.9%. Treat a delay loop overshoot at ss_cold as good to about 3 points.
 
 ## Layout of the project
 
