@@ -94,6 +94,20 @@ Three longer runs stay out of CI and write their records, failures too, under `b
 
 From the top of ctl2 at the slowest cells the delay starts beyond half the input period and ctl2 slews too slowly to lock within 1 us. The normal start from the tap 3 preset is held to 1% by the `output_duty` row.
 
+## Corner crossings
+
+`make crossings` runs the limiter, delay and xor benches and the doubling bench once at each crossing of the corners that the specification's ranges allow. On commit c8bae51 (schematic):
+
+| Crossing | edge_range | xor_tail_headroom | delay_low_end | delay_high_end | Reversals | lock_slope | Output cycles per input cycle |
+|---|---|---|---|---|---|---|---|
+| Limit | at least 5% | at least 0.2 V | at most 90 deg | at least 90 deg | 0 | at least 0.7 | 2 |
+| Slow and cold: ss, 1.62 V, -40 C | 7.85% | 0.217 V | 76.8 deg | 143.4 deg | 0 | 0.80 | 2 |
+| Fast and hot at low supply: ff, 1.62 V, 100 C | 5.10% | 0.545 V | 63.5 deg | 104.2 deg | 0 | 0.98 | 2 |
+| ss with low resistors and capacitors, 1.62 V, -40 C | 5.13% | 0.272 V | 55.6 deg | 99.7 deg | 0 | 0.82 | 1.95 on out_p, out_n, missed |
+| ff with high resistors and capacitors, 1.98 V, 100 C | 7.82% | 0.841 V | 82.5 deg | 147.4 deg | 0 | 1.07 | 2 |
+
+Each figure is the worst over the band edges (and over 200 and 600 mV sine for the doubling). The miss is at 125 MHz with a 200 mV sine. There the chain cells are fast (d = 378 ps in the delay bench), so the delay loop starts far from lock at tap 3. Within the counted window, near 0.43 us, the CML output's swing dips from 0.37 V to 0.25 V and recovers, and one of its 40 cycles stays below the bench's 0.25 V threshold. out_cmos keeps every cycle. The case stands here as a miss, and the circuit has not been changed for it.
+
 ## Benches
 
 Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with the kit's sky130_fd_sc_hd__clkbuf_4 and out_p, out_n with an nfet_01v8 pair (w=10, l=0.15) biased as the next CML stage, and runs those loads from a supply of their own. Figures are printed as `name = number`. The whole-circuit figures are measured from the deck's waveforms by the Python package `measure/`.
