@@ -79,7 +79,7 @@ Three longer runs stay out of CI and write their records, failures too, under `b
 
 `signoff run` skips a bench that no row uses, so the `startup` bench runs only under `make startup`. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
 
-`make mismatch` draws with `signoff sim --seed 1`, which gives samples 10001 onwards, while CI's rows use samples 1 to 8. Set `SAMPLES=2` to try the target quickly. The spectrum gives the size of each sample's f_in spur but not its sign, so the record turns each figure into the pulse alternation that would give it on ideal edges, takes the RMS of that alternation over the samples as its sigma with the mean taken as zero, and states the spur at 3 sigma. It also lists the mean and sigma of the figures in dB.
+`make mismatch` draws with `signoff sim --seed 1`, which gives samples 10001 onwards, while CI's rows use samples 1 to 8. Run `make mismatch SAMPLES=2` to try the target quickly. The spectrum gives the size of each sample's f_in spur but not its sign, so the record turns each figure into the pulse alternation that would give it on ideal edges, takes the RMS of that alternation over the samples as its sigma with the mean taken as zero, and states the spur at 3 sigma. It also lists the mean and sigma of the figures in dB.
 
 ## Start-up from the ends of ctl2
 
