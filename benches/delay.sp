@@ -1,6 +1,8 @@
 * DAMSEL delay chain and interpolator
 
 .param fin=200e6
+* KLU runs the extracted core about a third faster than the default solver
+.option klu
 
 .csparam fin={fin}
 .csparam vsupply={vdd}

@@ -3,6 +3,8 @@ DAMSEL delay loop start-up bench
 .include $ROOT/spice/delay_loop.spice
 .include $ROOT/spice/damsel.spice
 .include $ROOT/benches/harness.inc
+* KLU runs the extracted core about a third faster than the default solver
+.option klu
 .param fin=200e6 amp=0.4 duty=0.5 ten=0.1n start=0.36
 .param tstop={ten + 1u}
 .csparam fin={fin}

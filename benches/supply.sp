@@ -3,6 +3,8 @@ DAMSEL supply current bench
 .include $ROOT/spice/delay_loop.spice
 .include $ROOT/spice/damsel.spice
 .include $ROOT/benches/harness.inc
+* KLU runs the extracted core about a third faster than the default solver
+.option klu
 .param fin=200e6 amp=0.4 ten=5n
 * settle 1 us from enable, restart, lead in for 0.4 us
 .param tsettled={ceil((ten + 1u)*fin)/fin} tlead=400n
