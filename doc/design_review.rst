@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it,
 by reading and hand calculation only. Each finding below was worked as a
 concrete failing case. The fix is now part of the architecture, and the last
 column names the row, bench or run that covers it. A second review of the plan
-added the cases numbered R2.
+added the cases numbered R2. A review of the first circuit, by reading its
+netlists and by ``signoff sim`` runs of its own benches, added the cases
+numbered R3.
 
 .. list-table::
    :header-rows: 1
@@ -115,7 +117,10 @@ added the cases numbered R2.
      - The drawn core is one cell holding both interpolators, the XOR, the
        output buffer and their routing, checked by DRC, LVS and extraction
        as a whole, and its extracted netlist is used in the top-level rows.
-     - Not built yet: listed as ``core_layout`` in the pending list
+     - ``signoff run signoff/core.toml`` (DRC, LVS, extraction and
+       ``xor_tail_headroom`` on the core alone), every top-level row on the
+       extracted core, and the planted layout fault that crosses the B pair
+       at the XOR, which LVS catches
    * - R2-2
      - serious
      - The model carries the limiter offset, one delay curve and the loop
@@ -126,3 +131,72 @@ added the cases numbered R2.
        paths and the duty loop's offset, with each block device carrying the
        mismatch values of the whole-circuit sample.
      - Not built yet: listed as ``model`` in the pending list
+   * - R3-1
+     - serious
+     - The jitter bench took .noise at an operating point with both loops
+       closed at DC, where ctl2 rails and the trim saturates every stage after
+       the limiter, and it hid the interpolator's weight noise by balancing
+       every tap. It read 2.3 ps at tt and 10.5 ps at ss_cold.
+     - Loops opened with ctl1 and ctl2 at their settled values, each stage at
+       its own crossing, the delayed interpolator at the state of B's
+       crossing, chain cells counted in full up to the active taps, loop noise
+       through its working transfer, band stated, a stage that matches no
+       device fails.
+     - ``added_jitter`` at tt and ss_cold; ``make jitter-check`` against a
+       transient with seeded noise
+   * - R3-2
+     - serious
+     - Wideband noise reached the signal through control paths: ref1 and the
+       ctl1 follower unfiltered into the trim pair, the interpolator's ladder
+       taps, steering pairs and bump mirrors multiplied 80 times into the
+       tails. Chain pairs were 80% flicker.
+     - One shared threshold ladder filtered at 0.8 MHz, steering current 50 uA
+       with 0.15 V of mirror degeneration, ref1 filtered at 0.8 MHz, ctl1 and
+       ref1 followers at 100 uA in weak inversion, 4 pF coupling capacitor,
+       signal pairs of 27 um2.
+     - ``added_jitter``; ``duty_loop_overshoot`` and
+       ``delay_loop_overshoot`` for the phase margin
+   * - R3-3
+     - serious
+     - Eight samples at tt and 200 MHz spread from 30.1 to 53.8 dBc, about
+       0.7% of T sigma of alternation, so 3 sigma sat near 23 dBc.
+     - Signal pairs from d1 to the XOR sized for about 1 mV sigma, the
+       interpolator's loads and the duty loop's dividers enlarged, the XOR
+       followers' sources lengthened, sharper edges into the XOR.
+     - ``fin_spur``; ``make mismatch`` (30 samples of another seed)
+   * - R3-4
+     - minor
+     - The delay step bench stepped at 0.8 us while ctl2 still drifted, and
+       read the drift as 16% overshoot.
+     - The step benches restart from the settled loop voltages and step once
+       the loops have settled.
+     - ``delay_loop_overshoot``, ``duty_loop_overshoot``
+   * - R3-5
+     - minor
+     - ``limiter_duty`` read 0.64% at ff_hot, 125 MHz, 45% input, because the
+       limiter's second stage did not switch fully and d1 added its own
+       distortion to the duty that the loop holds.
+     - The limiter's second stage is three times wider, so both output levels
+       stay flat at every corner.
+     - ``limiter_duty``
+   * - R3-6
+     - minor
+     - At ff_hot the XOR output swung 0.21 V and was nearly a sine at 400 MHz.
+     - 225 ohm loads for 0.25 V at ff and 100 C, quad and lower pair resized,
+       0.15 mA bleeds on the quad's sources, no load capacitor on A.
+     - ``xor_tail_headroom``; ``added_jitter``; ``fin_spur``; ``f4_spur``
+   * - R3-7
+     - minor
+     - CI took 39 to 43 minutes before extraction, and the extracted core
+       slows every closed-loop run.
+     - Closed-loop runs no longer than the loops need, restarts from the
+       settled loop voltages, no row-less bench in ``signoff run``.
+     - CI wall time in the README
+   * - R3-8
+     - minor
+     - The delay rows ran on the schematic interpolators, so the extracted tap
+       routes and the XOR's input loads never reached them.
+     - The delay bench drives the core, which carries its layout, with A and
+       B labelled in the top cell.
+     - ``delay_low_end``, ``delay_high_end``, ``interpolator_monotonic``,
+       ``lock_slope``
