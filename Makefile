@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test doubler signoff startup crossings clean
+.PHONY: setup test doubler signoff startup jitter-check crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -26,6 +26,12 @@ signoff: setup
 startup: setup
 	mkdir -p build/records
 	bash tests/startup.sh | tee build/records/startup.txt
+
+# Check the jitter estimate against transients with seeded noise
+jitter-check: setup
+	mkdir -p build/records
+	signoff sim signoff/damsel.toml jitter_check --corner tt --out build/jitter_check > build/records/jitter_check.txt 2>&1; \
+	status=$$?; cat build/records/jitter_check.txt; exit $$status
 
 clean:
 	rm -rf build
