@@ -201,3 +201,86 @@ Jitter bench ran .noise on a disabled doubler
    limiter and delayed-interpolator terms also hold the loops' ota and sense
    noise, and at the balanced point both loops run at far more than their
    working gain, so that part is overstated. This row is still open.
+
+Jitter estimate at the wrong operating points
+   The bench closed both loops at DC for its single operating point. There
+   the delay loop rails ctl2 and hands the whole tail to tap 6, and the
+   settled trim offsets the limiter so that every later stage sits
+   saturated. With every stage balanced at once, the delayed interpolator
+   also hid the weight noise that matters at B's real crossing, chain cells
+   were counted by tap weight, and the loops' ota and sense noise went into
+   the stages at a loop gain far above the working one. The estimate now
+   opens both loops, biases each stage at its own crossing and adds the
+   loops through their working transfer, as described under Jitter estimate
+   below.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the jitter bench estimates the added jitter from .noise at each
+stage's edge crossing. You run it with ``signoff sim signoff/damsel.toml jitter
+--corner tt``. It takes about 5 minutes of wall time at tt and runs two ngspice
+processes at once for part of that.
+
+Settled state
+   The bench runs the doubler from enable with both loops closed for 1 us
+   plus 16 cycles of a 400 mV sine at 200 MHz. Over the last 16 cycles it
+   takes the mean of ctl1, ctl2, nbias, ref1 and the four thresholds, the
+   slope at every stage output's crossing, the level of each tap at B's rising
+   crossings, and the level of each XOR input while the other one crosses.
+
+Each stage at its own crossing
+   Both loops are then open. ctl1, ctl2 and nbias are held at their settled
+   means by ideal sources, and ref1 and the thresholds through a noiseless
+   1 milliohm resistor. For each stage an ideal DC current, which adds neither
+   noise nor load, is injected at the stage's input until its output is zero,
+   or vdd / 2 for a CMOS gate. The driver and the load stay real. The delayed
+   interpolator has every tap held at its level at B's crossing, and the tap
+   with current that is nearest mid-swing is then trimmed until B is zero,
+   because B settles ahead of the transient's crossing once its taps are
+   held. The XOR is biased twice, with A crossing while B is held and the
+   other way round. The output buffer's CMOS path is split into the
+   converter, both inverters, the NAND and the driver, each at its own
+   switching point, since no one operating point holds all five at their
+   thresholds.
+
+   Each run counts only its own stage's devices and divides their noise by
+   the slope at the same node. A shared block counts only where it loads the
+   run's output (the duty loop's sense dividers at d1, the delay loop's sense
+   resistor at out_cmos). ref1 and the thresholds are let go only in the run
+   of the stage that they feed (the limiter and the delayed interpolator).
+   Noise that enters upstream therefore never reaches a later run through
+   the DC gain of the stages in between. The core's parts are taken from the
+   schematic netlists under spice/. Once the core is extracted, the bench
+   still splits it on the schematic and scales each part by the ratio of the
+   whole core's noise in the extracted netlist to that in the schematic, and
+   it prints that ratio for every core run.
+
+Chain and interpolator
+   The bench measures each tap's share of the interpolator's current from B
+   with every tap switched. Jitter adds up along the chain, so each cell
+   counts with the share of current on the taps at or after it. Every cell up
+   to the first tap with current counts in full and the later ones by the
+   share that is left.
+
+Loops and slow nodes
+   Each loop's filter transfer to ctl1 or ctl2 comes from an .ac run with the
+   loop opened at its sense input, and its plant gain from a transient with
+   both loops held, in which ctl1, ctl2 and nbias are moved in turn. The same
+   run gives every output edge's move per volt of each of these nodes. The
+   limiter's noise and ref1's are weighted by the duty loop's sensitivity, and
+   the thresholds' and the interpolator's weight devices' (every device that
+   does not touch B) by the delay loop's. The noise at ctl1, ctl2 and nbias
+   moves the edges directly, and each loop then answers what it senses of
+   that move through its complementary sensitivity. What is left of each
+   edge's move at each frequency weights that node's noise.
+
+Band and total
+   The band is 10 kHz to 20 GHz, flicker noise included. Half the output
+   edges come through each path, so the figure is the RMS over all edges, the
+   quadrature mean of the two paths plus the three slow-node terms. The bench
+   takes the worse of the CMOS and the CML output. Every term is printed as
+   ``jitter_<run>_fs``, with ``_<block>`` added for a shared block, and the
+   slow-node terms as ``jitter_node_<node>_fs``. Progress lines name the three
+   largest devices of each run.

@@ -54,6 +54,7 @@ INJECT = {"input": ("xdut.xlimiter.gate", None), "lim": LIMITER, "a": A, "b": B,
 INJECT.update({f"t{k}": TAPS[k] for k in range(1, 7)})
 INJECT.update({gate: gate_net(gate) for gate in list(GATES)[:-1]})
 PROBE_STEP = {"input": 1e-7}
+REACH = {"input": 5e-5}
 
 # Runs: name, output, injection that sets its crossing; a run owns the group of its name
 RUNS = [("limiter", LIMITER, "input"), ("d1", TAPS[1], "lim")]
@@ -399,24 +400,25 @@ def chain_weights(shares):
     return {j: float(sum(shares[k] for k in range(max(j, 2), 7))) for j in range(1, 7)}
 
 
-def transition_tap(shares, targets, least=0.01):
-    """Tap with current that is mid-swing at B's crossing."""
+def transition_taps(shares, targets, least=0.01):
+    """Taps with current, the one nearest mid-swing at B's crossing first."""
     active = [k for k in range(2, 7) if shares[k] > least]
     if not active:
         raise MeasureError("no tap carries current")
-    return min(active, key=lambda k: abs(targets[k]))
+    return sorted(active, key=lambda k: abs(targets[k]))
 
 
 # Root finding on one injected current
 
-def find_root(function, start, step, tolerance, calls=40):
-    """Root of a monotonic function of one variable, from start with a first probe of step."""
+def find_root(function, start, step, tolerance, reach, calls=40):
+    """Root of a monotonic function of one variable within reach of start, from a first probe of step."""
     x0, y0 = start, function(start)
     if abs(y0) <= tolerance:
         return x0, y0
     x1, y1 = start + step, function(start + step)
     used = 2
     span = abs(step)
+    tried = {start, start + step}
 
     # extrapolate toward a sign change, widening both ways where the response is flat
     while np.sign(y1) == np.sign(y0):
@@ -424,13 +426,17 @@ def find_root(function, start, step, tolerance, calls=40):
             return x1, y1
         if used >= calls:
             raise MeasureError("no sign change found for an injected current")
+        guess = None
         if abs(y1 - y0) > 1e-9 * max(abs(y0), abs(y1)):
             guess = x1 - y1 * (x1 - x0) / (y1 - y0)
-            limit = 8 * abs(x1 - x0)
-            guess = x1 + float(np.clip(guess - x1, -limit, limit))
-        else:
+            guess = x1 + float(np.clip(guess - x1, -8 * abs(x1 - x0), 8 * abs(x1 - x0)))
+            guess = float(np.clip(guess, start - reach, start + reach))
+        if guess is None or guess in tried:
             span *= 4
-            guess = start + span if used % 2 == 0 else start - span
+            if span > 4 * reach:
+                raise MeasureError(f"no sign change within {reach:g} A of the start")
+            guess = float(np.clip(start + span if used % 2 == 0 else start - span, start - reach, start + reach))
+        tried.add(guess)
         x0, y0 = x1, y1
         x1, y1 = guess, function(guess)
         used += 1
@@ -652,7 +658,8 @@ class Stages:
         def response(current):
             self.set(name, current)
             return self.level(output) - target
-        current, residual = find_root(response, self.currents.get(name, 0.0), PROBE_STEP.get(name, 1e-5), tolerance)
+        current, residual = find_root(response, self.currents.get(name, 0.0), PROBE_STEP.get(name, 1e-5), tolerance,
+                                      REACH.get(name, 2 * SATURATE))
         self.set(name, current)
         return current, residual
 
@@ -672,6 +679,29 @@ class Stages:
         if not np.isclose(integrate(frequency, density, frequency[0], frequency[-1]), total ** 2, rtol=0.02):
             raise MeasureError(f"noise of run {run} does not integrate to ngspice's total")
         return frequency, totals
+
+
+def zero_b(stages, taps, targets, tolerance):
+    """Hold every tap at its level at B's crossing, then trim the first of taps that can bring B to zero.
+
+    B settles ahead of the transient's crossing when its taps are held, so one tap with current has to
+    move; the one nearest mid-swing is tried first.
+    """
+    for k in range(2, 7):
+        stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
+    for tap in taps:
+        try:
+            for _ in range(4):
+                stages.solve(f"t{tap}", B, 0.0, tolerance)
+                for k in range(tap + 1, 7):
+                    stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
+                if abs(stages.level(B)) <= tolerance:
+                    return tap
+        except MeasureError:
+            pass
+        for k in range(tap, 7):
+            stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
+    raise MeasureError("no tap with current brings B to its crossing")
 
 
 def stage_runs(stages, state, vdd, runs, shares=None):
@@ -703,16 +733,7 @@ def stage_runs(stages, state, vdd, runs, shares=None):
         target = run_level(output, vdd)
         tolerance = 2e-4 if output[1] else 0.01
         if name == "delayed":
-            targets = state["taps_at_b"]
-            for k in range(2, 7):
-                stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
-            middle = transition_tap(shares, targets)
-            for _ in range(4):
-                stages.solve(f"t{middle}", B, 0.0)
-                for k in range(middle + 1, 7):
-                    stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
-                if abs(stages.level(B)) <= tolerance:
-                    break
+            zero_b(stages, transition_taps(shares, state["taps_at_b"]), state["taps_at_b"], tolerance)
         elif name == "xor_a":
             stages.solve("b", B, state["b_at_a"], 1e-3)
             stages.solve("a", X, 0.0)

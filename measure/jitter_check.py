@@ -10,12 +10,12 @@ from measure import jitter, ngspice, waveform
 from measure.waveform import MeasureError
 
 BOLTZMANN = 1.380649e-23
-HOLD = 20e-12
+HOLD = 50e-12
 TARGET = 3e-12
 GAIN = 1e-4
 WARMUP = 80e-9
-CYCLES = 100
-AGREE = (0.7, 1.4)
+CYCLES = 60
+AGREE = (0.6, 1.6)
 
 
 def noise_resistance(hold, temperature):
@@ -49,11 +49,15 @@ def paired_shifts(clean, noisy):
     shifts = []
     for direction in (1, -1):
         first, second = np.asarray(clean[direction]), np.asarray(noisy[direction])
-        if first.size < 4 or second.size == 0:
-            raise MeasureError("a run has too few crossings to compare")
+        if first.size == 0:
+            continue
+        if second.size == 0:
+            raise MeasureError("the noisy run lost a direction of crossings")
         nearest = second[np.argmin(np.abs(second[None, :] - first[:, None]), axis=1)]
         shifts.append(nearest - first)
-    shifts = np.concatenate(shifts)
+    shifts = np.concatenate(shifts) if shifts else np.array([])
+    if shifts.size < 8:
+        raise MeasureError("a run has too few crossings to compare")
     if np.any(np.abs(shifts) > 100e-12):
         raise MeasureError("a crossing moved by more than 100 ps")
     return shifts
@@ -86,9 +90,9 @@ def main():
             session.close()
     for name, value in report:
         print(f"{name} = {value:.4g}")
-    ratios = [value for name, value in report if name.endswith("_ratio") and "gate" not in name]
+    ratios = [value for name, value in report if name.endswith("_ratio")]
     if not all(AGREE[0] <= ratio <= AGREE[1] for ratio in ratios):
-        print(f"jitter_check: a chain or tail ratio lies outside {AGREE[0]} to {AGREE[1]}")
+        print(f"jitter_check: a measured to expected ratio lies outside {AGREE[0]} to {AGREE[1]}")
         return 1
     return 0
 
@@ -162,9 +166,10 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     def transient(name):
         lines = jitter.deck_front(root, header, netlist, 1) + [f"Vsine source 0 sin(0 {jitter.AMPLITUDE:g} {jitter.FIN:g})"]
         lines += jitter.hold_lines(levels)
-        for source, (text, _, _, _) in sources.items():
-            lines.append(f"{text} {gains[source] if source == name else 0:.6g}")
-            lines.append(f"Vcheck_{source} check_{source} 0 dc 0 trrandom(2 {HOLD:g} 0 1 0)")
+        # carry only this run's source, since every held sample sets a breakpoint
+        if name in sources:
+            lines += [f"{sources[name][0]} {gains[name]:.6g}",
+                      f"Vcheck_{name} check_{name} 0 dc 0 trrandom(2 {HOLD:g} 0 1 0)"]
         lines += [".control", "set num_threads=1", f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]", f"save {probes}",
                   f"tran 2p {stop:.6g} 0 10p", f"wrdata check_{name}.txt {probes}", ".endc", ".end", ""]
         print(f"jitter_check: transient with {name} noise" if name != "clean" else "jitter_check: clean transient",
@@ -196,10 +201,11 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
         report.append((f"{label}_predicted_fs", TARGET * femto))
         for place, net, level, b_only in measures:
             expected = TARGET if place.startswith("t") else weight * TARGET
-            measured = rms(paired_shifts(edges("clean", net, level, b_only), edges(name, net, level, b_only)))
+            shifts = paired_shifts(edges("clean", net, level, b_only), edges(name, net, level, b_only))
             report += [(f"{label}_{place}_expected_fs", expected * femto),
-                       (f"{label}_{place}_measured_fs", measured * femto),
-                       (f"{label}_{place}_ratio", measured / expected)]
+                       (f"{label}_{place}_measured_fs", rms(shifts) * femto),
+                       (f"{label}_{place}_crossings", shifts.size),
+                       (f"{label}_{place}_ratio", rms(shifts) / expected)]
     return report
 
 

@@ -286,12 +286,12 @@ def test_tap_shares_reject_bad_levels():
         jitter.tap_shares([0.3, 0.3, 0.1])
 
 
-def test_transition_tap_picks_the_mid_swing_tap():
+def test_transition_taps_put_the_mid_swing_tap_first():
     shares = {2: 0.0, 3: 0.6, 4: 0.4, 5: 0.0, 6: 0.0}
-    assert jitter.transition_tap(shares, {2: 0.5, 3: 0.45, 4: 0.05, 5: 0.0, 6: -0.5}) == 4
-    assert jitter.transition_tap(shares, {2: 0.5, 3: 0.05, 4: 0.45, 5: 0.0, 6: -0.5}) == 3
+    assert jitter.transition_taps(shares, {2: 0.5, 3: 0.45, 4: 0.05, 5: 0.0, 6: -0.5}) == [4, 3]
+    assert jitter.transition_taps(shares, {2: 0.5, 3: 0.05, 4: 0.45, 5: 0.0, 6: -0.5}) == [3, 4]
     with pytest.raises(MeasureError):
-        jitter.transition_tap(dict.fromkeys(range(2, 7), 0.0), dict.fromkeys(range(2, 7), 0.1))
+        jitter.transition_taps(dict.fromkeys(range(2, 7), 0.0), dict.fromkeys(range(2, 7), 0.1))
 
 
 # Root finding
@@ -305,15 +305,24 @@ def test_find_root_of_limiting_stage(sign, start):
         calls.append(current)
         return sign * 0.4 * np.tanh((current - 1.3e-4) / 2e-5) + 0.01 * sign
 
-    root, residual = jitter.find_root(stage, start, 1e-5, 1e-6)
+    root, residual = jitter.find_root(stage, start, 1e-5, 1e-6, 2e-2)
     assert abs(residual) <= 1e-6
     assert root == pytest.approx(1.3e-4 - 2e-5 * np.arctanh(0.01 / 0.4), abs=1e-9)
     assert len(calls) <= 40
 
 
-def test_find_root_fails_without_root():
+def test_find_root_fails_without_root_and_stays_in_reach():
+    calls = []
+
+    def flat(current):
+        calls.append(current)
+        return 0.2 + 0.05 * np.tanh(current / 1e-4)
+
     with pytest.raises(MeasureError):
-        jitter.find_root(lambda current: 1.5 + np.tanh(current), 0.0, 1e-3, 1e-6)
+        jitter.find_root(flat, 0.0, 1e-5, 1e-6, 3e-3)
+    assert max(abs(current) for current in calls) <= 3e-3
+    with pytest.raises(MeasureError):
+        jitter.find_root(lambda current: 1.5 + np.tanh(current), 0.0, 1e-3, 1e-6, 1.0)
 
 
 # Paths and totals
@@ -415,5 +424,45 @@ def test_check_pairs_crossings_by_nearest():
     assert jitter_check.rms(shifts) == pytest.approx(np.sqrt(np.mean(moves ** 2)))
     with pytest.raises(MeasureError):
         jitter_check.paired_shifts(clean, {1: clean[1] + 200e-12, -1: clean[-1]})
+    # falling edges alone are enough, as for the output edges that B drives
+    falling = {1: np.array([]), -1: np.arange(8) * 2.5e-9}
+    assert jitter_check.paired_shifts(falling, {1: np.array([1e-9]), -1: falling[-1] + 1e-12}) == pytest.approx([1e-12] * 8)
+    with pytest.raises(MeasureError):
+        jitter_check.paired_shifts({1: np.array([]), -1: falling[-1][:4]}, falling)
     with pytest.raises(MeasureError):
         jitter_check.rms([])
+
+
+# Terms of each run
+
+def flat_spectra(devices, level=1e-16):
+    frequency = np.logspace(4, np.log10(2.4e10), 128)
+    return frequency, {device: np.full(frequency.size, level) for device in devices}
+
+
+def test_run_terms_divide_own_noise_by_the_slope():
+    groups = {"d2": ("xd2.",), "d3": ("xd3.",), "bias": ("xbias.",), "ladder": ("xladder.",),
+              "duty_loop": ("xduty.",), "delay_loop": ("xdelay.",)}
+    spectra = {"d2": flat_spectra(["xdut.xd2.xpairp.m", "xdut.xd2.xpairn.m", "xdut.xd3.xpairp.m", "xdut.xbias.xdiode.m"])}
+    frequency = spectra["d2"][0]
+    shaping = {"duty": np.zeros_like(frequency), "delay": np.zeros_like(frequency)}
+    loads = {group: [] for group in jitter.SHARED}
+    terms, largest = jitter.run_terms(spectra, {"d2": 1e9}, groups, shaping, loads)
+    # two devices of 1e-16 V^2/Hz over the band, then 1 V/ns
+    expected = np.sqrt(2e-16 * (jitter.BAND[1] - jitter.BAND[0])) / 1e9
+    assert terms["d2"] == {"d2": pytest.approx(expected, rel=1e-6)}
+    assert {device for device, _ in largest["d2"]} == {"xd2.xpairp", "xd2.xpairn"}
+    # the limiter sits inside the duty loop, so a zero sensitivity removes it
+    spectra = {"limiter": flat_spectra(["xdut.xlimiter.xin1.m", "xdut.xduty.xreplicatail.m"])}
+    terms, _ = jitter.run_terms(spectra, {"limiter": 1e9}, {**groups, "limiter": ("xlimiter.",)}, shaping, loads)
+    assert terms["limiter"]["limiter"] == 0.0 and terms["limiter"]["duty_loop"] == 0.0
+
+
+def test_run_terms_fail_on_a_group_that_matches_nothing():
+    groups = {"d2": ("xd2.",), "duty_loop": ("xduty.",), "delay_loop": ("xdelay.",), "bias": ("xbias.",),
+              "ladder": ("xladder.",)}
+    spectra = {"d2": flat_spectra(["xdut.xd3.xpairp.m"])}
+    frequency = spectra["d2"][0]
+    shaping = {"duty": np.ones_like(frequency), "delay": np.ones_like(frequency)}
+    with pytest.raises(MeasureError):
+        jitter.run_terms(spectra, {"d2": 1e9}, groups, shaping, {group: [] for group in jitter.SHARED})
