@@ -681,26 +681,30 @@ class Stages:
         return frequency, totals
 
 
-def zero_b(stages, taps, targets, tolerance):
-    """Hold every tap at its level at B's crossing, then trim the first of taps that can bring B to zero.
+def zero_b(stages, shares, targets, tolerance):
+    """Hold every tap at its level at B's crossing, then trim the first tap with current that brings B to zero.
 
-    B settles ahead of the transient's crossing when its taps are held, so one tap with current has to
-    move; the one nearest mid-swing is tried first.
+    B settles ahead of the transient's crossing once its taps are held, so one tap with current has to move,
+    the one nearest mid-swing first. Each trial re-holds the later taps with current, which that tap drives.
     """
+    taps = transition_taps(shares, targets)
     for k in range(2, 7):
         stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
     for tap in taps:
+        later = [k for k in taps if k > tap]
+
+        def response(current):
+            stages.set(f"t{tap}", current)
+            for k in later:
+                stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
+            return stages.level(B)
+
         try:
-            for _ in range(4):
-                stages.solve(f"t{tap}", B, 0.0, tolerance)
-                for k in range(tap + 1, 7):
-                    stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
-                if abs(stages.level(B)) <= tolerance:
-                    return tap
+            find_root(response, stages.currents[f"t{tap}"], PROBE_STEP.get(f"t{tap}", 1e-5), tolerance, 2 * SATURATE)
+            return tap
         except MeasureError:
-            pass
-        for k in range(tap, 7):
-            stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
+            for k in range(tap, 7):
+                stages.solve(f"t{k}", TAPS[k], targets[k], 1e-3)
     raise MeasureError("no tap with current brings B to its crossing")
 
 
@@ -733,7 +737,7 @@ def stage_runs(stages, state, vdd, runs, shares=None):
         target = run_level(output, vdd)
         tolerance = 2e-4 if output[1] else 0.01
         if name == "delayed":
-            zero_b(stages, transition_taps(shares, state["taps_at_b"]), state["taps_at_b"], tolerance)
+            zero_b(stages, shares, state["taps_at_b"], tolerance)
         elif name == "xor_a":
             stages.solve("b", B, state["b_at_a"], 1e-3)
             stages.solve("a", X, 0.0)
