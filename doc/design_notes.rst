@@ -284,3 +284,67 @@ Band and total
    ``jitter_<run>_fs``, with ``_<block>`` added for a shared block, and the
    slow-node terms as ``jitter_node_<node>_fs``. Progress lines name the three
    largest devices of each run.
+
+Figures
+   These come from ``signoff sim`` runs of the jitter bench at tt and ss_cold
+   on commit 1964ad5, on the schematic. Chain cells d1 to d6 each read 0.40 to
+   0.43 ps at tt and 0.44 to 0.47 ps at ss_cold before their weight. Taps 2,
+   3 and 4 carry 36%, 60% and 5% of the interpolator's current at tt and 62%,
+   38% and 0.5% at ss_cold, so d3 counts with a weight of 0.64 at tt and 0.38
+   at ss_cold. A path's figure is the quadrature sum of its stages, with the
+   chain cells weighted.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 14 14
+
+      * - Term
+        - tt (fs)
+        - ss_cold (fs)
+      * - Limiter, own devices, in the duty loop
+        - 1471
+        - 1555
+      * - ref1 (duty loop's replica) at the limiter, in the duty loop
+        - 967
+        - 971
+      * - Direct interpolator
+        - 255
+        - 295
+      * - Delayed interpolator, devices on B
+        - 294
+        - 484
+      * - Delayed interpolator, weight devices, in the delay loop
+        - 760
+        - 735
+      * - Thresholds at the delayed interpolator, in the delay loop
+        - 96
+        - 63
+      * - XOR, A crossing / B crossing
+        - 311 / 442
+        - 265 / 459
+      * - Output buffer, CML driver
+        - 296
+        - 242
+      * - Output buffer, converter / inverters / NAND / driver
+        - 655 / 187, 182 / 253 / 62
+        - 621 / 175, 183 / 264 / 34
+      * - ctl1, ctl2 and nbias through both loops
+        - 285, 75, 454
+        - 282, 96, 500
+      * - Direct and delayed path at out_cmos
+        - 1956, 2224
+        - 2009, 2306
+      * - Added jitter, CMOS output (worst) / CML output
+        - 2163 / 2050
+        - 2240 / 2134
+
+   The loops read 1.23 MHz at 71 degrees (duty) and 0.71 MHz at 83 degrees
+   (delay) at tt, and 1.54 MHz at 64 degrees and 1.39 MHz at 75 degrees at
+   ss_cold. At tt two thirds of the variance comes from the limiter, which
+   both paths carry. Its largest devices are the gate bias resistor xrgate
+   (0.68 ps) and, through ref1, the replica's tail and input (0.75 and
+   0.57 ps). The output buffer's converter makes 9% and the delayed
+   interpolator's weight devices 6%, mostly the bump mirrors (xbump2, xbump3,
+   xstay1out). nbias, through
+   the bias diode alone, moves every edge by about 1.9 ps per mV once both
+   loops have answered, which is 4%. The chain makes 4%.

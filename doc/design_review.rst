@@ -72,8 +72,9 @@ added the cases numbered R2.
    * - DR-8
      - minor
      - The jitter budget had no entry for the loops' own noise.
-     - 150 fs allocated, and the jitter bench counts the duty and delay
-       loops' devices where their noise reaches the signal path.
+     - 150 fs allocated, and the jitter bench adds the noise at ctl1 and
+       ctl2 through each loop's working transfer and the measured edge moves
+       per volt.
      - ``added_jitter`` at tt and ss_cold
    * - DR-9
      - minor

@@ -466,3 +466,68 @@ def test_run_terms_fail_on_a_group_that_matches_nothing():
     shaping = {"duty": np.ones_like(frequency), "delay": np.ones_like(frequency)}
     with pytest.raises(MeasureError):
         jitter.run_terms(spectra, {"d2": 1e9}, groups, shaping, {group: [] for group in jitter.SHARED})
+
+
+# Settled state
+
+def settled_waves(period=5e-9, lag=20e-12):
+    """Sine waves of known slopes on every net that the settled state reads."""
+    omega = 2 * np.pi / period
+    time = np.arange(0, 8 * period, 0.5e-12)
+    wave = {}
+
+    def pair(net, difference, middle=1.2):
+        wave[net[0]], wave[net[1]] = middle + difference / 2, middle - difference / 2
+
+    pair(jitter.LIMITER, 0.6 * np.sin(omega * time))
+    for k in range(1, 7):
+        pair(jitter.TAPS[k], 0.5 * np.sin(omega * (time - k * 0.3e-9)))
+    a = 0.25 * np.sin(omega * time - 0.2)
+    b = 0.3 * np.sin(omega * (time - period / 4))
+    pair(jitter.A, a)
+    pair(jitter.B, b)
+    late = time - lag
+    a_late = 0.25 * np.sin(omega * late - 0.2)
+    b_late = 0.3 * np.sin(omega * (late - period / 4))
+    pair(jitter.X, 0.2 * np.clip(a_late / 0.05, -1, 1) * np.clip(b_late / 0.05, -1, 1))
+    pair(jitter.CML, 0.4 * np.sin(2 * omega * time))
+    for index, gate in enumerate(jitter.GATES):
+        wave[jitter.gate_net(gate)[0]] = 0.9 + (0.5 + 0.05 * index) * np.sin(2 * omega * time)
+    for name, (net, _) in jitter.SLOW.items():
+        wave[net] = np.full_like(time, 0.5 + 0.01 * len(name))
+    for name, (net, _, _) in jitter.FEEDS.items():
+        wave[net] = np.full_like(time, 0.7 + 0.01 * len(name))
+    return time, wave, omega
+
+
+def test_settled_state_reads_slopes_and_levels():
+    period = 5e-9
+    time, wave, omega = settled_waves(period)
+    state = jitter.settled_state(time, wave, 1.8, 4 * period, 8 * period)
+    slopes = state["slopes"]
+    assert slopes["limiter"] == pytest.approx(0.6 * omega, rel=1e-3)
+    assert slopes["d3"] == pytest.approx(0.5 * omega, rel=1e-3)
+    assert slopes["direct"] == pytest.approx(0.25 * omega, rel=1e-3)
+    assert slopes["delayed"] == pytest.approx(0.3 * omega, rel=1e-3)
+    # the xor's slope is its gain of 4 times the slope of the input that crosses
+    assert slopes["xor_a"] == pytest.approx(4 * 0.25 * omega, rel=1e-2)
+    assert slopes["xor_b"] == pytest.approx(4 * 0.3 * omega, rel=1e-2)
+    assert slopes["outbuf_cml"] == pytest.approx(0.4 * 2 * omega, rel=1e-3)
+    assert slopes["outbuf_driver"] == pytest.approx(0.7 * 2 * omega, rel=1e-3)
+    assert state["b_at_a"] == pytest.approx(-0.3 * np.cos(0.2), rel=1e-3)
+    assert state["a_at_b"] == pytest.approx(0.25 * np.cos(0.2), rel=1e-3)
+    assert state["taps_at_b"][3] == pytest.approx(0.5 * np.sin(np.pi / 2 - omega * 0.9e-9), rel=1e-3)
+    assert state["levels"]["ctl1"] == pytest.approx(0.54) and state["levels"]["ref1"] == pytest.approx(0.74)
+    assert state["duty"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_settled_state_needs_every_net():
+    period = 5e-9
+    time, wave, _ = settled_waves(period)
+    del wave[jitter.B[1]]
+    with pytest.raises(KeyError):
+        jitter.settled_state(time, wave, 1.8, 4 * period, 8 * period)
+    time, wave, _ = settled_waves(period)
+    wave[jitter.A[0]] = wave[jitter.A[1]]
+    with pytest.raises(MeasureError):
+        jitter.settled_state(time, wave, 1.8, 4 * period, 8 * period)

@@ -18,7 +18,7 @@ The duty loop senses the output of the first chain cell (d1), whose two levels s
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. Each figure is the worst over the corners and points that the row runs, from the `signoff run signoff/damsel.toml` of the CI run on commit 60e9a96 (`signoff run` took 3027 s on 8 cores; that run did not print the whole script's time, which `.ci/run` now prints). The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter figures come from `signoff sim` runs of the jitter bench at tt and ss_cold after its operating point was corrected (see the design notes), not from that CI run, which still had the doubler disabled during .noise. Rows that miss stand in `signoff/pending` with their reason.
+Figures are from the schematic with junction areas and estimated wire loads. No layout exists yet, so no figure is extracted. Each figure is the worst over the corners and points that the row runs, from the `signoff run signoff/damsel.toml` of the CI run on commit 60e9a96 (`signoff run` took 3027 s on 8 cores; that run did not print the whole script's time, which `.ci/run` now prints). The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter figures come from `signoff sim` runs of the jitter bench at tt and ss_cold on commit 1964ad5, which biases each stage at its own crossing with both loops open (see the design notes), not from that CI run. Rows that miss stand in `signoff/pending` with their reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -27,7 +27,7 @@ Figures are from the schematic with junction areas and estimated wire loads. No 
 | fin_spur | at least 26 dBc, 8 mismatch samples | 28.4 dBc | ff_hot, 200 MHz, sample 6 | met |
 | f4_spur | at least 26 dBc | 36.2 dBc | ff_hot at -40 C, 200 MHz | met |
 | fin_spur_40 (stretch) | at least 40 dBc | 47.4 dBc | tt, 125 MHz | met |
-| added_jitter | at most 600 fs | 2.27 ps at tt, 10.5 ps at ss_cold (estimate from .noise) | ss_cold | missed, pending |
+| added_jitter | at most 600 fs | 2.16 ps at tt, 2.24 ps at ss_cold (estimate from .noise) | ss_cold, CMOS output | missed, pending |
 | limiter_duty | at most 0.5% | 0.64% | ff_hot, 125 MHz, 45% input | missed, pending |
 | output_duty | at most 1% | 0.46% | tt, 200 MHz, 45% input | met |
 | output_duty_05 (stretch, for after extraction) | at most 0.5% | 0.46% (schematic) | tt, 200 MHz, 45% input | met on the schematic |
@@ -67,7 +67,7 @@ Run the tests of the measurement code:
 
     make test
 
-Both commands install their Python packages (numpy, pytest) first. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests. `make startup` starts the delay loop from each end of ctl2 at the slowest and fastest cells and writes `build/records/startup.txt`.
+Both commands install their Python packages (numpy, pytest) first. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests. `make startup` starts the delay loop from each end of ctl2 at the slowest and fastest cells and writes `build/records/startup.txt`. `make jitter-check` compares the jitter estimate with transients that carry seeded noise at tt and writes `build/records/jitter_check.txt`.
 
 ## Start-up from the ends of ctl2
 
@@ -94,12 +94,13 @@ Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with 
 | duty_step | Whole doubler, 5-point input duty step at 0.8 us, overshoot of ctl1 | 200 s |
 | delay_step | Whole doubler, 5% period step toward the band centre at 0.8 us, overshoot of ctl2 | 182 s |
 | supply | Whole doubler at 200 MHz, mean vdd current over 16 cycles after 1 us | 141 s |
-| jitter | Settled transient for the crossing slopes, then .noise of each stage at the balanced point | 150 s |
+| jitter | Settled transient for the crossing slopes and loop voltages, a transient with ctl1, ctl2 and nbias held and moved in turn, then .noise of each stage's own devices at its own crossing with both loops open (see the design notes) | about 5 minutes of wall time at tt, with two ngspice processes for part of it |
+| jitter_check | Settled transient, then transients with seeded noise on one chain cell, one interpolator tail and the converter output against the estimate's prediction; run by `make jitter-check`, not by a row | about 20 minutes of wall time |
 | delay | Chain and both interpolators, 31 points of ctl2, delay, reversals and slope at lock | 77 s |
 | limiter | Limiter with its loads at three trim settings, edge moves | 21 s |
 | xor | XOR and output buffer with quadrature CML drivers, least tail voltage | 13 s |
 
-The times are user CPU seconds of one `signoff sim` point at tt on one thread (ngspice, the post script and signoff's own work), measured on commit 724b11f on this project's 8-core machine, before the XOR's load matching and the chain cell's wider loads; the spur run was timed at ss_cold. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step and delay_step, 3 xor runs, 2 jitter runs and 1 supply run.
+The times are user CPU seconds of one `signoff sim` point at tt on one thread (ngspice, the post script and signoff's own work), measured on commit 724b11f on this project's 8-core machine, before the XOR's load matching and the chain cell's wider loads; the spur run was timed at ss_cold. The jitter and jitter_check times are wall times on the commit that brought the current jitter method. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step and delay_step, 3 xor runs, 2 jitter runs and 1 supply run.
 
 ## Layout of the project
 
