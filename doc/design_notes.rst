@@ -348,3 +348,62 @@ Figures
    xstay1out). nbias, through
    the bias diode alone, moves every edge by about 1.9 ps per mV once both
    loops have answered, which is 4%. The chain makes 4%.
+
+Transient check
+   ``make jitter-check`` tests the method against transients that carry
+   seeded noise, since ``trrandom`` repeats under a fixed seed. Each source
+   is a voltage-controlled current driven by Gaussian samples held for 50 ps.
+   In .noise the same source is driven by a resistor whose thermal noise
+   matches the samples at low frequency, and the prediction keeps the
+   sinc squared shape of the held samples. The bench scales each source for
+   a 3 ps prediction at its own stage, holds ctl1, ctl2 and nbias, and
+   compares the crossings of each noisy run with those of a clean run over
+   60 input cycles. It fails when any ratio leaves 0.6 to 1.6. The run at tt
+   on commit ca25f73 gave these figures, and with 120 crossings each RMS
+   carries about 6.5% of statistical error.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 12 12 10
+
+      * - Source
+        - Measured at
+        - Expected (fs)
+        - Measured (fs)
+        - Ratio
+      * - Current noise into d3's output
+        - t3
+        - 3000
+        - 3450
+        - 1.15
+      * - Current noise into d3's output
+        - B, with d3's weight of 0.645
+        - 1934
+        - 2527
+        - 1.31
+      * - Current noise into d3's output
+        - out_cmos edges from B
+        - 1934
+        - 2705
+        - 1.40
+      * - Current noise into tail 2 of the delayed interpolator
+        - B
+        - 3000
+        - 2692
+        - 0.90
+      * - Current noise into tail 2 of the delayed interpolator
+        - out_cmos edges from B
+        - 3000
+        - 2411
+        - 0.80
+      * - Current noise into the converter's output
+        - every out_cmos edge
+        - 3000
+        - 2733
+        - 0.91
+
+   Where noise enters a stage, the estimate holds to within about 15%. The
+   share rule undercounts the cell that feeds the mid-swing tap: d3's noise
+   reaches B with a weight of 0.73 of its own jitter, against a current share
+   of 0.64, because the other tap is nearly settled when B crosses. Treat the
+   chain's figure as about 15% low at that cell.

@@ -172,11 +172,10 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
                       f"Vcheck_{name} check_{name} 0 dc 0 trrandom(2 {HOLD:g} 0 1 0)"]
         lines += [".control", "set num_threads=1", f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]", f"save {probes}",
                   f"tran 2p {stop:.6g} 0 10p", f"wrdata check_{name}.txt {probes}", ".endc", ".end", ""]
-        print(f"jitter_check: transient with {name} noise" if name != "clean" else "jitter_check: clean transient",
-              flush=True)
         ngspice.run_batch("\n".join(lines), folder, f"check_{name}")
         return waveform.load(os.path.join(folder, f"check_{name}.txt"), nets)
 
+    print(f"jitter_check: a clean transient and one for each of {', '.join(sources)}, two at a time", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         waves = dict(zip(["clean", *sources], pool.map(transient, ["clean", *sources])))
 
