@@ -709,7 +709,7 @@ def zero_b(stages, shares, targets, tolerance):
 
 
 def stage_runs(stages, state, vdd, runs, shares=None):
-    """Each run's stage at its crossing: {run: (frequency, densities)}, the tap shares and the residuals."""
+    """Each run's stage at its crossing: {run: (frequency, densities)} and the tap shares."""
     print(f"jitter: {stages.tag}: zero the limiter for the base point", flush=True)
     stages.solve("input", LIMITER, 0.0)
     base = dict(stages.currents)
@@ -726,7 +726,6 @@ def stage_runs(stages, state, vdd, runs, shares=None):
         stages.reset(base)
 
     spectra = {}
-    residuals = {}
     for name, output, drive in RUNS:
         if name not in runs:
             continue
@@ -749,12 +748,11 @@ def stage_runs(stages, state, vdd, runs, shares=None):
         residual = stages.level(output) - target
         if abs(residual) > tolerance:
             raise MeasureError(f"run {name} left its output {residual:.3g} V from its crossing")
-        residuals[name] = residual
         spectra[name] = stages.noise(name, output)
         for feed in released:
             stages.session.send(f"alter rhold_{feed} = {SHORT:g}")
         stages.reset(base)
-    return spectra, shares, residuals
+    return spectra, shares
 
 
 def loop_runs(session, folder):
@@ -941,7 +939,7 @@ def estimate(root, folder, header, netlist, vdd, sessions):
         return deck_front(root, header, path, 1) + stage_lines(levels, known) + [".end", ""]
 
     session = open_session(sessions, stage_deck(split_netlist, split_circuits), folder, "stages")
-    spectra, shares, _ = stage_runs(Stages(session, folder, "stages"), state, vdd, [name for name, _, _ in RUNS])
+    spectra, shares = stage_runs(Stages(session, folder, "stages"), state, vdd, [name for name, _, _ in RUNS])
     close_session(sessions, session)
     whole = spectra
     checked = CORE_RUNS

@@ -147,7 +147,7 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     session = jitter.open_session(sessions, jitter.deck_front(root, header, netlist, 1) + stage_lines + lines
                                   + [".end", ""], folder, "check_noise")
     runs = sorted({run for _, run, _, _ in sources.values()}, key=[name for name, _, _ in jitter.RUNS].index)
-    spectra, _, _ = jitter.stage_runs(jitter.Stages(session, folder, "check_noise"), state, vdd, runs, shares)
+    spectra, _ = jitter.stage_runs(jitter.Stages(session, folder, "check_noise"), state, vdd, runs, shares)
     jitter.close_session(sessions, session)
     predicted = {}
     for name, (_, run, _, _) in sources.items():
