@@ -199,16 +199,19 @@ def edge_shifts(reference, moved, period):
     """
     result = []
     for direction in (1, -1):
-        base = np.sort(np.asarray(reference[direction], dtype=float) % period)
-        if base.size == 0 or len(moved[direction]) == 0:
+        edges = np.asarray(reference[direction], dtype=float)
+        if edges.size == 0 or len(moved[direction]) == 0:
             raise MeasureError("a window has no output edges")
+        # count phase from just before the first edge, so that no class straddles the period boundary
+        origin = edges[0] - period / 16
+        base = np.sort((edges - origin) % period)
         cut = np.nonzero(np.diff(base) > period / 8)[0] + 1
         phases = [float(np.mean(group)) for group in np.split(base, cut)]
         if len(phases) > 1 and (phases[0] + period - phases[-1]) <= period / 8:
             raise MeasureError("output edges of one direction sit too close across the period boundary")
         shifts = [[] for _ in phases]
         for moment in moved[direction]:
-            offset = (moment % period - np.array(phases) + period / 2) % period - period / 2
+            offset = ((moment - origin) % period - np.array(phases) + period / 2) % period - period / 2
             nearest = int(np.argmin(np.abs(offset)))
             if abs(offset[nearest]) > period / 8:
                 raise MeasureError("an output edge moved by more than an eighth of the period")

@@ -137,6 +137,13 @@ def test_loops_answer_a_slow_node():
     assert moves["ctl2"][1] == pytest.approx(held["sensitivity"]["ctl2"])
 
 
+def test_edge_class_at_the_period_boundary():
+    period = 5e-9
+    reference = {1: np.array([5e-9 - 1e-15, 7.5e-9, 10e-9 + 1e-15, 12.5e-9]), -1: np.array([6.25e-9, 8.75e-9, 11.25e-9, 13.75e-9])}
+    moved = {1: reference[1] + 20e-9 + 3e-12, -1: reference[-1] + 20e-9}
+    assert jitter.edge_shifts(reference, moved, period) == pytest.approx([3e-12, 3e-12, 0.0, 0.0], abs=1e-18)
+
+
 def test_edge_classes_by_phase():
     period = 5e-9
     reference = {1: np.array([0.3e-9, 2.8e-9, 5.3e-9, 7.8e-9]), -1: np.array([1.5e-9, 4.0e-9, 6.5e-9, 9.0e-9])}
