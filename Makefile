@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test layout layout-image doubler signoff startup crossings mismatch clean
+.PHONY: setup test layout layout-image doubler signoff startup jitter-check crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -35,6 +35,12 @@ signoff: setup layout
 startup: setup
 	mkdir -p build/records
 	bash tests/startup.sh | tee build/records/startup.txt
+
+# Check the jitter estimate against transients with seeded noise
+jitter-check: setup
+	mkdir -p build/records
+	signoff sim signoff/damsel.toml jitter_check --corner tt --out build/jitter_check > build/records/jitter_check.txt 2>&1; \
+	status=$$?; cat build/records/jitter_check.txt; exit $$status
 
 # Run the block benches and the doubling bench once at each corner crossing
 crossings: setup

@@ -27,7 +27,7 @@ Figures are from the schematic with junction areas and estimated wire loads, fro
 | fin_spur | at least 26 dBc, 8 mismatch samples | 28.4 dBc | ff_hot, 200 MHz, sample 6 | met |
 | f4_spur | at least 26 dBc | 36.2 dBc | ff_hot at -40 C, 200 MHz | met |
 | fin_spur_40 (stretch) | at least 40 dBc | 47.4 dBc | tt, 125 MHz | met |
-| added_jitter | at most 600 fs | 2.27 ps at tt, 10.5 ps at ss_cold (estimate from .noise) | ss_cold | missed, pending |
+| added_jitter | at most 600 fs | 2.16 ps at tt, 2.24 ps at ss_cold (estimate from .noise) | ss_cold, CMOS output | missed, pending |
 | limiter_duty | at most 0.5% | 0.64% | ff_hot, 125 MHz, 45% input | missed, pending |
 | output_duty | at most 1% | 0.46% | tt, 200 MHz, 45% input | met |
 | output_duty_05 (stretch, for after extraction) | at most 0.5% | 0.46% (schematic) | tt, 200 MHz, 45% input | met on the schematic |
@@ -100,6 +100,7 @@ Three longer runs stay out of CI and write their records, failures too, under `b
 `signoff run` skips a bench that no row uses, so the `startup` bench runs only under `make startup`. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
 
 `make mismatch` draws with `signoff sim --seed 1`, which gives samples 10001 onwards, while CI's rows use samples 1 to 8. Run `make mismatch SAMPLES=2` to try the target quickly. The spectrum gives the size of each sample's f_in spur but not its sign, so the record turns each figure into the pulse alternation that would give it on ideal edges, takes the RMS of that alternation over the samples as its sigma with the mean taken as zero, and states the spur at 3 sigma. It also lists the mean and sigma of the figures in dB.
+`make jitter-check` compares the jitter estimate with transients that carry seeded noise at tt and writes `build/records/jitter_check.txt`.
 
 ## Start-up from the ends of ctl2
 
@@ -140,7 +141,8 @@ Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with 
 | duty_step | Settles from enable and restarts, then a 5-point input duty step, overshoot of ctl1 over the next 0.8 us | 252 s |
 | delay_step | Settles from enable and restarts, then a 5% period step toward the band centre, overshoot of ctl2 over the next 0.8 us | 172 s |
 | supply | Settles from enable at 200 MHz and restarts, then the mean vdd current over 16 cycles | 163 s |
-| jitter | Settled transient for the crossing slopes, then .noise of each stage at the balanced point | 150 s |
+| jitter | Settled transient for the crossing slopes and loop voltages, a transient with ctl1, ctl2 and nbias held and moved in turn, then .noise of each stage's own devices at its own crossing with both loops open (see the design notes) | about 5 minutes of wall time at tt, with two ngspice processes for part of it |
+| jitter_check | Settled transient, then transients with seeded noise on one chain cell, one interpolator tail and the converter output against the estimate's prediction; run by `make jitter-check`, not by a row | about 20 minutes of wall time |
 | delay | Chain and both interpolators, 31 points of ctl2, delay, reversals and slope at lock | 77 s |
 | limiter | Limiter with its loads at three trim settings, edge moves | 21 s |
 | xor | XOR and output buffer with quadrature CML drivers, least tail voltage | 13 s |
