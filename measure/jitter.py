@@ -846,7 +846,15 @@ def close_session(sessions, session):
     sessions.remove(session)
 
 
-def settle(root, folder, header, netlist, vdd):
+def flat_name(net):
+    """A core net's name in the flat extracted core, where x1/n becomes x1_n."""
+    prefix = "xdut.xcore."
+    if not net.startswith(prefix):
+        return net
+    return prefix + net[len(prefix):].replace(".", "_")
+
+
+def settle(root, folder, header, netlist, vdd, hierarchical=True):
     """Closed-loop transient from enable and the state it settles to."""
     period = 1 / FIN
     stop = ENABLE + SETTLE + CYCLES * period
@@ -855,7 +863,7 @@ def settle(root, folder, header, netlist, vdd):
     nets += [net for _, output, _ in RUNS for net in output if net]
     nets += [net for k in range(2, 7) for net in TAPS[k]]
     nets = list(dict.fromkeys(nets))
-    probes = " ".join(f"v({net})" for net in nets)
+    probes = " ".join(f"v({net if hierarchical else flat_name(net)})" for net in nets)
     print(f"jitter: settled transient, {stop * 1e6:.3g} us with both loops closed", flush=True)
     ngspice.run_batch("\n".join(deck_front(root, header, netlist, 0) + [
         f"Vsine source 0 sin(0 {AMPLITUDE:g} {FIN:g})", ".control", "set num_threads=1", f"save {probes}",
@@ -918,7 +926,7 @@ def estimate(root, folder, header, netlist, vdd, sessions):
     loads = shared_loads(root)
 
     # settle both loops, then move each slow node with the loops held
-    state = settle(root, folder, header, netlist, vdd)
+    state = settle(root, folder, header, netlist, vdd, hierarchical)
     levels = state["levels"]
     print(f"jitter: settled at ctl1 {levels['ctl1']:.4f} V, ctl2 {levels['ctl2']:.4f} V, "
           f"output duty {state['duty'] * 100:.2f}%", flush=True)

@@ -4,6 +4,7 @@ set -u
 cd "$(dirname "$0")/.."
 samples=${SAMPLES:-30}
 seed=${SEED:-1}
+jobs=${JOBS:-4}
 mkdir -p build/mismatch build/records
 record=build/records/mismatch.txt
 
@@ -16,7 +17,7 @@ for case in "${cases[@]}"; do
   set -- $case
   echo "mismatch: spur at $1, 200 MHz, $samples samples, seed $seed"
   signoff sim signoff/damsel.toml spur --corner "$1" --at fin=200e6 --at "temp=$2" \
-    --samples "$samples" --seed "$seed" -j 1 --out "build/mismatch/$1" > "build/mismatch/$1.log" 2>&1 &
+    --samples "$samples" --seed "$seed" --schematic -j "$jobs" --out "build/mismatch/$1" > "build/mismatch/$1.log" 2>&1 &
 done
 wait
 

@@ -538,3 +538,9 @@ def test_settled_state_needs_every_net():
     wave[jitter.A[0]] = wave[jitter.A[1]]
     with pytest.raises(MeasureError):
         jitter.settled_state(time, wave, 1.8, 4 * period, 8 * period)
+
+
+def test_flat_name_follows_the_extracted_core():
+    assert jitter.flat_name("xdut.xcore.xoutbuf.convert") == "xdut.xcore.xoutbuf_convert"
+    assert jitter.flat_name("xdut.xcore.bp") == "xdut.xcore.bp"
+    assert jitter.flat_name("xdut.t1p") == "xdut.t1p"
