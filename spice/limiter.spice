@@ -15,9 +15,9 @@ XCcouple in gate sky130_fd_pr__cap_mim_m3_1 w=44.8 l=44.8
 XRgate mid gate vss sky130_fd_pr__res_high_po w=1 l=15.1
 
 * Amplify in stage 1
-* full switching at 200 mV, low Vgs keeps the tail in saturation
-Xin1 first_n gate tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xin2 first_p mid tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* full switching at 200 mV, low Vgs keeps the tail in saturation, 56 um2 each against flicker
+Xin1 first_n gate tail1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.7 ad=23.2 as=23.2 pd=160.58 ps=160.58
+Xin2 first_p mid tail1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.7 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 0.7 mA
 Xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=14 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -4,9 +4,9 @@
 
 * Shift B down
 * Bodies sit in isolated p-wells, tied to the sources, to keep body effect off the tail headroom.
-* weak inversion at 25 uA for low Vgs, 80 um2 for about 1.1 mV of pair offset (sigma)
-Xfollowp vdd bp shiftp shiftp sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
-Xfollown vdd bn shiftn shiftn sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* deep weak inversion at 25 uA for low Vgs, 120 um2 for about 0.9 mV of pair offset (sigma)
+Xfollowp vdd bp shiftp shiftp sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+Xfollown vdd bn shiftn shiftn sky130_fd_pr__nfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 * 25 uA from long devices, since a 6% mismatch of these currents moves a weak-inversion follower by 2 mV
 Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -18,12 +18,12 @@ XCbypassp bp shiftp sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
 XCbypassn bn shiftn sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6
 
 * Switch on B
-* low Vgs at 0.75 mA for tail headroom at ss and -40 C, 75 um2 for about 1.2 mV of pair offset (sigma)
+* low Vgs at 0.75 mA for tail headroom at ss and -40 C, 100 um2 for about 1.0 mV of pair offset (sigma)
 * A wider pair loads crossp, crossn and the bypass MIMs, and slowed B's path through the XOR by 30 ps.
-Xlowerp crossp shiftp tail tail sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
-Xlowern crossn shiftn tail tail sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
-* 1.5 mA
-Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+Xlowerp crossp shiftp tail tail sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
+Xlowern crossn shiftn tail tail sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=400.58 ps=400.58
+* 1.5 mA: a wide device carries about 11% more per um than the w = 4 bias diode
+Xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=108 l=0.5 ad=31.32 as=31.32 pd=216.58 ps=216.58
 
 * Switch on A
 * full switching at 0.3 V swing and 0.75 mA, 60 um2 for about 1.3 mV of pair offset (sigma)
@@ -36,12 +36,12 @@ Xupper4 outn ap crossn vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34
 * A lower-pair switch must recharge crossp and crossn through a quad pair whose current falls to zero,
 * which delayed B's edges by about 120 ps against A's. 0.15 mA into each node keeps both quad pairs on
 * and cancels in the differential output.
-Xbleedp crossp nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xbleedn crossn nbias vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xbleedp crossp nbias vss vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.5 ad=3.132 as=3.132 pd=22.18 ps=22.18
+Xbleedn crossn nbias vss vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.5 ad=3.132 as=3.132 pd=22.18 ps=22.18
 
 * Load outputs
-* 225 ohm, 0.34 V swing at 1.5 mA, so that the low resistors at ff and 100 C still give 0.25 V
-XRloadp vdd outp vss sky130_fd_pr__res_high_po w=4 l=1.5
-XRloadn vdd outn vss sky130_fd_pr__res_high_po w=4 l=1.5
+* 240 ohm, 0.36 V swing at 1.5 mA, so that the low resistors at ff and 100 C still give 0.25 V
+XRloadp vdd outp vss sky130_fd_pr__res_high_po w=4 l=1.7
+XRloadn vdd outn vss sky130_fd_pr__res_high_po w=4 l=1.7
 
 .ends xor
