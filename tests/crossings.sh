@@ -5,6 +5,10 @@ cd "$(dirname "$0")/.."
 mkdir -p build/crossings build/records
 record=build/records/crossings.txt
 
+# Name the commit that the runs simulate, before anything can move it
+commit=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
+[ -z "$(git status --porcelain -- spice benches signoff 2>/dev/null)" ] || commit="$commit with uncommitted changes"
+
 # crossing: name, corner, supply, temperature
 crossings=(
   "slow_cold ss_cold 1.62 -40"
@@ -47,7 +51,7 @@ wait
 status=0
 {
   echo "DAMSEL corner crossings, schematic, from signoff sim of tests/crossings.toml"
-  echo "commit $(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
+  echo "commit $commit"
   for job in "${jobs[@]}"; do
     set -- $job
     name="$1_$5"

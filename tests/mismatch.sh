@@ -8,6 +8,10 @@ jobs=${JOBS:-4}
 mkdir -p build/mismatch build/records
 record=build/records/mismatch.txt
 
+# Name the commit that the runs simulate, before anything can move it
+commit=$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
+[ -z "$(git status --porcelain -- spice benches signoff 2>/dev/null)" ] || commit="$commit with uncommitted changes"
+
 # Draw from another seed than CI's, whose samples are seeds 1 to 8. --seed N draws seeds
 # N*10000+1 onwards. temp is pinned so that the spur bench's unsampled rows run at one point only.
 cases=("tt 27" "ss_cold -40")
@@ -25,7 +29,7 @@ wait
 status=0
 {
   echo "DAMSEL f_in spur over mismatch, schematic, spur bench at 200 MHz from signoff sim"
-  echo "commit $(git rev-parse --short HEAD 2>/dev/null || echo unknown), $samples samples, --seed $seed"
+  echo "commit $commit, $samples samples, --seed $seed"
   for case in "${cases[@]}"; do
     set -- $case
     echo
