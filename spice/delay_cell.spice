@@ -6,9 +6,9 @@
 * 0.5 V swing at 1 mA, wide for matching: the duty loop senses the first cell
 xloadp vdd outp vss sky130_fd_pr__res_high_po w=10 l=14.1
 xloadn vdd outn vss sky130_fd_pr__res_high_po w=10 l=14.1
-* MIM near 60% of the node
-xmimp outp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xmimn outn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* MIM near 60% of the node, trimmed so that the delay window keeps margin at both ends on the extracted core
+xmimp outp vss sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
+xmimn outn vss sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2
 * Gate capacitance makes up the rest of the node.
 * Its oxide corner runs against the resistor corner, which narrows the delay spread.
 xmosp vss outp vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
