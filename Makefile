@@ -21,7 +21,7 @@ layout-image: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 
 # Run the whole doubler at typical and print its figures
-doubler: setup
+doubler: setup layout
 	signoff sim signoff/damsel.toml func --corner tt
 	signoff sim signoff/damsel.toml spur --corner tt --samples 0
 
@@ -32,18 +32,18 @@ signoff: setup layout
 	done; exit $$status
 
 # Start the delay loop from each end of ctl2 at the slowest and fastest cells
-startup: setup
+startup: setup layout
 	mkdir -p build/records
 	bash tests/startup.sh | tee build/records/startup.txt
 
 # Check the jitter estimate against transients with seeded noise
-jitter-check: setup
+jitter-check: setup layout
 	mkdir -p build/records
 	signoff sim signoff/damsel.toml jitter_check --corner tt --out build/jitter_check > build/records/jitter_check.txt 2>&1; \
 	status=$$?; cat build/records/jitter_check.txt; exit $$status
 
 # Run the block benches and the doubling bench once at each corner crossing
-crossings: setup
+crossings: setup layout
 	bash tests/crossings.sh
 
 # Draw the spur bench's f_in spur over 30 samples of another seed than CI's

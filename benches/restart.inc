@@ -64,8 +64,8 @@ echo "restart: settling to $&tsettled s"
 tran 2p $&tsettled 0 $&settlestep
 
 * Restart where settling ended, with enable high
-* The thresholds keep their operating-point values, which are their settled values. Each sits on a
-* divider of vdd behind a 0.2 us filter, and the kick that enable gives it takes about 2 us to die.
+* The thresholds keep their operating-point values, which are their settled values, since each is a
+* divider of vdd that enable does not switch.
 let index = 0
 foreach node $held
   let index = index + 1

@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each design failure met while building DAMSEL is kept here with its cause and
-fix, so that you can see why a block looks the way it does. Every figure is
-from the schematic. Figures after a fix come from ``signoff sim`` runs of the
+fix, so that you can see why a block looks the way it does. Figures are from
+the schematic unless they name the extracted core, which every top-level
+bench has simulated since the core was drawn. Figures after a fix come from ``signoff sim`` runs of the
 named bench on the commit that made the fix, or from the CI runs of commits
 60e9a96 and 002ac4b where named. The block-level figures under Limiter, XOR
 and output buffer, and Loops, ota and bias, and the waveform levels quoted
@@ -185,11 +186,24 @@ Delay loop slow from the top of ctl2 at ss and 100 C
 Delay loop overshoot of 16% at tt and 200 MHz
    After the chain cell's loads were widened, the CI run of commit 60e9a96
    read 16.0% at tt and 200 MHz (6.3% at ff_hot, 5.2% at ss_cold). The trace
-   shows no ringing. ctl2 is still rising by about 2 mV in 100 ns when the
-   bench steps the period at 0.8 us, rises by 22 mV after the step, and then
-   falls back by 3 mV over 500 ns, which the measurement reads as overshoot
-   on a 19 mV change. The step bench has to start from settled loop voltages,
-   as the plan intends, before this figure means much. This row is still open.
+   showed no ringing. ctl2 was still rising by about 2 mV in 100 ns when the
+   bench stepped the period at 0.8 us, rose by 22 mV after the step, and then
+   fell back by 3 mV over 500 ns, which the measurement read as overshoot on
+   a 19 mV change. The step benches now restart from the settled loops and
+   step once both have settled (see the README). That first attempt alone
+   still read 20.9% at tt (``signoff sim`` of the restarted bench on commit
+   fce46a2), because the slow tail had a cause of its own, described next.
+
+Slow tail on ctl2 from the threshold filters
+   The shared threshold ladder first fed each threshold through 100 kohm
+   into 2 pF, a 0.2 us filter. The steering pairs couple every move of ctl2
+   into the thresholds through their gate capacitance, and the filter gave
+   that kick back over about 0.5 us, so ctl2 overshot by 3 mV and crept back
+   after each period step. With a 1 kohm filter the same bench read 5.9%.
+   The ladder now runs at 60 uA, so each threshold sees about 7 kohm, and
+   holds each threshold on 4 pF with no series resistor. Its kT/C is 32 uV,
+   about 0.1 ps at B, and the kick dies in about 30 ns. ``delay_step`` at tt
+   and 200 MHz then read 5.4% (commit f0186bf).
 
 Jitter bench ran .noise on a disabled doubler
    The harness's enable source was a PWL that starts at 0 V, and .noise takes
@@ -213,6 +227,84 @@ Jitter estimate at the wrong operating points
    opens both loops, biases each stage at its own crossing and adds the
    loops through their working transfer, as described under Jitter estimate
    below.
+
+Pair offsets of 3.8 mV
+   The signal pairs from d1 to the XOR were w = 20, l = 0.15. The kit's
+   mismatch model gives such a pair 3.8 mV of offset (sigma), and each mV
+   moves an edge by about 1.3 ps at the chain's 0.75 V/ns, so eight samples
+   at tt and 200 MHz spread from 30.1 to 53.8 dBc. The chain and interpolator
+   pairs are now w = 60, l = 0.45, about 1.0 mV, and the chain cell's MOS load
+   is shorter (w = 20, l = 1) to hold d near 450 ps. The XOR's lvt devices,
+   which the kit gives 1.6 times the nfet_01v8 mismatch, are now 60 to
+   80 um2 each. The same eight samples then read 29.3 to 42.7 dBc at tt,
+   with sample 6 worst (``signoff sim`` of the spur bench on commit 62abc7a).
+
+Mismatch outside the pairs
+   A probe of the eight samples, which saved the limiter, the taps, A, B and
+   the XOR output, showed three more sources of alternation as large as a
+   pair's. The interpolator's 330 ohm loads (w = 4, 11 um2) mismatched by
+   0.9% (sigma), which offsets A and B by 3 mV. The XOR followers' 25 uA
+   sources (w = 2, l = 0.5) mismatched by 6%, which moves a weak-inversion
+   follower by 2 mV. The duty loop's sense dividers added 0.78 mV (sigma) at
+   the ota. The loads are now 130 um2, the sources w = 8, l = 2, and the
+   dividers four times their area. On sample 6 the sensed error is still
+   1.6 mV of ota offset plus 1.7 mV of divider ratio, which holds the first
+   chain cell 0.44% from 50%, and d2 and d3 add 0.2% each. The 3 sigma f_in
+   spur over 30 samples is in the mismatch record.
+
+Limiter second stage not switching at ss and -40 C
+   At 200 MHz the first stage reaches only 0.23 V a side at ss_cold, which
+   the w = 20, l = 0.15 second stage did not switch fully, so the limiter's
+   output was near-sinusoidal and its two levels shifted with the trim.
+   The second stage is now w = 60. ``limiter_duty`` at ff_hot, 125 MHz and
+   45% input then read 0.37% (was 0.64%).
+
+Sensing the duty at the limiter
+   Sensing the limiter's own outputs was tried again with the fully switched
+   second stage, so that A and B would carry the same duty. It held 0.02% at
+   ss_cold, 200 MHz and 55%, but 0.84% at ff_hot, 125 MHz and 45%, where
+   the trim shifts the limiter's levels, and did not shorten the delay
+   loop's tail. The loop senses the first chain cell again.
+
+Trim range compressed by the faster followers
+   The ctl1 and ref1 followers were raised to 100 uA for lower noise. At
+   w = 20, l = 1 they ran in strong inversion, so their source-gate drop
+   followed the resistor current as ctl1 moved and the trim reached
+   ``edge_range`` 4.1% at ff_hot, 100 C and 125 MHz. In weak inversion
+   (w = 100, l = 0.5) they read 6.4%, but at ss_cold, -40 C and 200 MHz a
+   full trim then pushed stage 1 past its 0.23 V swing and the edges
+   vanished. The trim tails are now 2 x 0.35 mA on 0.9 kohm, which keeps the
+   offset below the swing there and gives 5.5% at ff_hot, 100 C and
+   125 MHz (limiter bench on commit 62abc7a).
+
+XOR B path 110 ps slower than A
+   With A and B in exact quadrature, the XOR's output pulse ran about 110 ps
+   longer than the A to B spacing. A lower-pair switch has to recharge
+   crossp and crossn through a quad pair whose current falls to zero. The
+   lower pair is now w = 150 and 0.15 mA bleeds keep both quad pairs on,
+   which cut the excess to about 75 ps. The 0.6 pF capacitors that slowed A
+   to match are gone, so A's edges stay sharp. The loop takes up the
+   remaining skew, and ``f4_spur`` is met at ss_cold, 100 C, 200 MHz and
+   ff_hot, -40 C, 125 MHz on the extracted core.
+
+XOR swing 0.215 V at ff and 100 C
+   At 167 ohm the XOR swung 0.215 V at ff_hot, since the low resistors and
+   the hot quad's softer switching both cut it. The loads are now 225 ohm:
+   0.25 V at ff_hot, 0.33 V at tt and 0.38 V at ss_cold (xor bench).
+
+Extracted core four times slower
+   The first extraction of the resized core held 582 devices and 1533
+   capacitors against about 165 devices in the schematic, and the doubling
+   bench at tt took 227 s against 57 s. Most devices were fingers of the
+   interpolator's 64 um pfet mirrors and 100 um steering pairs. The steering
+   current is now 25 uA with mirrors of half the width, which leaves 474
+   devices, and every bench runs on KLU, which took the same run from 220 s
+   to 151 s.
+
+Latch-up distance in the XOR row
+   Magic flagged LU.2 when the XOR followers' sources were drawn 16 um wide
+   and 4 um long. They are now w = 8, l = 2, which still holds their
+   mismatch near 1%.
 
 Jitter estimate
 ---------------
