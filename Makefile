@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test layout layout-image doubler signoff startup jitter-check crossings mismatch clean
+.PHONY: setup test layout extract layout-image doubler signoff startup jitter-check crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -16,34 +16,39 @@ PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds
 
+# Extract the drawn core (C only, by Magic) and join each transistor's fingers for the whole-doubler runs
+extract: layout
+	signoff extract signoff/core.toml core --to build/extracted
+	$(PYTHON) layout/fingers.py build/extracted/core.spice build/extracted/core.joined.spice
+
 # Picture of the core for the README
 layout-image: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 
 # Run the whole doubler at typical and print its figures
-doubler: setup layout
+doubler: setup extract
 	signoff sim signoff/damsel.toml func --corner tt
 	signoff sim signoff/damsel.toml spur --corner tt --samples 0
 
-signoff: setup layout
+signoff: setup extract
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # Start the delay loop from each end of ctl2 at the slowest and fastest cells
-startup: setup layout
+startup: setup extract
 	mkdir -p build/records
 	bash tests/startup.sh | tee build/records/startup.txt
 
 # Check the jitter estimate against transients with seeded noise
-jitter-check: setup layout
+jitter-check: setup extract
 	mkdir -p build/records
 	signoff sim signoff/damsel.toml jitter_check --corner tt --out build/jitter_check > build/records/jitter_check.txt 2>&1; \
 	status=$$?; cat build/records/jitter_check.txt; exit $$status
 
 # Run the block benches and the doubling bench once at each corner crossing
-crossings: setup layout
+crossings: setup extract
 	bash tests/crossings.sh
 
 # Draw the spur bench's f_in spur over 30 samples of another seed than CI's

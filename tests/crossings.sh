@@ -50,7 +50,7 @@ wait
 # write every figure and row, failures too
 status=0
 {
-  echo "DAMSEL corner crossings, schematic, from signoff sim of tests/crossings.toml"
+  echo "DAMSEL corner crossings, schematic blocks around the extracted core (fingers joined), from signoff sim of tests/crossings.toml"
   echo "commit $commit"
   for job in "${jobs[@]}"; do
     set -- $job
