@@ -7,8 +7,11 @@ DAMSEL delay loop step bench
 .option klu
 .param fin=200e6 amp=0.4 ten=5n
 .param fafter={fin < 160e6 ? fin*1.05 : fin/1.05}
-* settle 1 us from enable, restart, lead in for 0.4 us
-.param tsettled={ceil((ten + 1u)*fin)/fin} tlead=400n
+* settle 1 us from enable, restart, lead in for 0.8 us
+* At ff_hot and 200 MHz the restart kicks ctl2 by about 5 mV, from the core's inner nodes that the restart
+* leaves to the operating point, and 0.4 us after the restart it was still falling by 0.3 mV in 50 ns,
+* 3.7% of the step's change over the 100 ns before the step. The step waits until that kick has died.
+.param tsettled={ceil((ten + 1u)*fin)/fin} tlead=800n
 .param tstep={ceil(tlead*fin)/fin}
 .param tstop={tstep + 0.8u}
 .csparam fafter={fafter}

@@ -205,6 +205,21 @@ Slow tail on ctl2 from the threshold filters
    about 0.1 ps at B, and the kick dies in about 30 ns. ``delay_step`` at tt
    and 200 MHz then read 5.4% (commit f0186bf).
 
+Delay loop overshoot of 11% at ff_hot and 200 MHz
+   On the extracted core, ``delay_step`` read 11.1% at ff_hot and 200 MHz,
+   with ctl2 still falling by 0.3 mV in 50 ns when the bench stepped: the
+   restart kicks ctl2 by about 5 mV from the core's inner nodes, which the
+   restart leaves to the operating point, and 0.4 us of lead-in did not let
+   that kick die there. The bench now leads in for 0.8 us, which brought the
+   drift before the step from 3.7% to 0.8% of the step's change, but the
+   overshoot stayed at 11.2%, so it is the loop's own. tt reads 7.4% and
+   ss_cold 1.3% (``signoff sim`` of the delay_step bench on commit 8fba418
+   with the longer lead-in). Three attempts are recorded for this row: the
+   integrator from 16 to 20 pF (above), the step taken after both loops have
+   settled (the README's restart), and the threshold filters taken out
+   (below). A larger integrator would slow the start from enable, which the
+   ``output_duty`` row holds at 1 us. The row stays open.
+
 Jitter bench ran .noise on a disabled doubler
    The harness's enable source was a PWL that starts at 0 V, and .noise takes
    its operating point at that value, so every tail was off and the estimate
@@ -306,6 +321,26 @@ Latch-up distance in the XOR row
    and 4 um long. They are now w = 8, l = 2, which still holds their
    mismatch near 1%.
 
+CI over its two hours on the extracted core
+   The CI run of commit c826b34 was stopped at its 7200 s limit inside
+   ``signoff run signoff/damsel.toml``. Magic extracts every finger of a
+   drawn transistor as a device of its own, so the core simulated as 416
+   transistors against 190 in its schematic, with 1509 capacitors. A 45 ns
+   piece of the settle bench's deck at tt (written by ``signoff sim``, run by
+   hand in ngspice with ``rusage``) took 8.6 s of transient analysis on that
+   netlist against 2.2 s with the schematic core, at the same 1022 time
+   points; the capacitors alone took 1.7 s of it. A longer settling step was
+   not an option, since it moves where the loops settle (see the README).
+   ``layout/fingers.py`` now joins the fingers that share all four nets,
+   width and length into one instance with m and the kit's mult parameter
+   equal to their count, so ngspice evaluates each drawn transistor once
+   while each finger keeps its own width bin and the group keeps the
+   mismatch of all its fingers, and it drops the 577 capacitors under 0.1 fF,
+   which held 27 of 5804 fF. The same piece then took 4.1 s, and the whole
+   settle run at tt and 200 MHz 98 s. ``delay_low_end`` at ss_cold, 100 C
+   and 200 MHz read 89.02 deg on the joined netlist against 89.0 deg before
+   (``signoff sim`` of the delay bench on commit 8fba418).
+
 Jitter estimate
 ---------------
 
@@ -348,6 +383,23 @@ Each stage at its own crossing
    still splits it on the schematic and scales each part by the ratio of the
    whole core's noise in the extracted netlist to that in the schematic, and
    it prints that ratio for every core run.
+
+The limiter's two stages
+   The limiter counts as two stages, each at its own output. Stage 1 is
+   slowed by its 2.2 pF load capacitors, which the trim needs, so it stays
+   linear through its crossing, while stage 2 switches fully on it. Taken
+   at the limiter's output, stage 1's noise reaches the output through
+   stage 2's small-signal gain at its balanced point, but the edge there is
+   only as steep as stage 2's switching allows, so the estimate divided
+   stage 1's noise by a slope that stage 2 had cut short: the limiter read
+   1261 fs at tt on the extracted core (commit 8fba418). Stage 1's devices,
+   Rgate, the input coupling, the bias divider, the trim pair and ref1 are
+   now taken at stage 1's output over the slope there, with stage 1 at its
+   crossing by a current at the gate, and stage 2's pair, tail and loads at
+   the limiter's output over the slope there, with stage 2 at its crossing
+   by a current at stage 1's output. ``make jitter-check`` puts seeded noise
+   into stage 1's output and compares the crossings at both outputs with
+   the prediction that each way of counting gives (see Transient check).
 
 Chain and interpolator
    The bench measures each tap's share of the interpolator's current from B

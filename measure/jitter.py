@@ -25,6 +25,7 @@ SHORT = 1e-3
 OPEN = 1e12
 
 # Net names under the harness
+LIMITER1 = ("xdut.xlimiter.first_p", "xdut.xlimiter.first_n")
 LIMITER = ("xdut.limp", "xdut.limn")
 TAPS = {k: (f"xdut.t{k}p", f"xdut.t{k}n") for k in range(1, 7)}
 A = ("xdut.xcore.ap", "xdut.xcore.an")
@@ -46,31 +47,35 @@ def gate_net(gate):
 SLOW = {"ctl1": (CTL1, 0.01), "ctl2": (CTL2, 0.01), "nbias": ("xdut.nbias", 0.002)}
 
 # Control nodes that feed one stage: net, the run that lets them go, the block whose noise they carry
-FEEDS = {"ref1": ("xdut.ref1", "limiter", "duty_loop")}
+FEEDS = {"ref1": ("xdut.ref1", "limiter1", "duty_loop")}
 FEEDS.update({f"th{k}": (f"xdut.th{k}", "delayed", "ladder") for k in range(1, 5)})
 
 # Injection points, each a current into its first net and out of its second
-INJECT = {"input": ("xdut.xlimiter.gate", None), "lim": LIMITER, "a": A, "b": B, "x": X}
+INJECT = {"input": ("xdut.xlimiter.gate", None), "first": LIMITER1, "lim": LIMITER, "a": A, "b": B, "x": X}
 INJECT.update({f"t{k}": TAPS[k] for k in range(1, 7)})
 INJECT.update({gate: gate_net(gate) for gate in list(GATES)[:-1]})
 PROBE_STEP = {"input": 1e-7}
 REACH = {"input": 5e-5}
 
 # Runs: name, output, injection that sets its crossing; a run owns the group of its name
-RUNS = [("limiter", LIMITER, "input"), ("d1", TAPS[1], "lim")]
+# The limiter is two stages, each at its own output: stage 1 (limiter1) is slowed by its load capacitors
+# and stays linear through its crossing, while stage 2 switches fully, so stage 1's noise taken at the
+# limiter's output would be divided by a slope that stage 2's switching has cut short.
+RUNS = [("limiter1", LIMITER1, "input"), ("limiter", LIMITER, "first"), ("d1", TAPS[1], "lim")]
 RUNS += [(f"d{k}", TAPS[k], f"t{k - 1}") for k in range(2, 7)]
 RUNS += [("direct", A, "lim"), ("delayed", B, None), ("xor_a", X, "a"), ("xor_b", X, "b"), ("outbuf_cml", CML, "x")]
 RUNS += [(f"outbuf_{gate}", gate_net(gate), "x" if index == 0 else list(GATES)[index - 1])
          for index, gate in enumerate(GATES)]
 OWNERS = {"xor_a": ["xor"], "xor_b": ["xor"], "delayed": ["delayed", "delayed_weights"]}
-DIRECT_PATH = ["limiter", "direct", "xor_a"]
-DELAYED_PATH = ["limiter", "d1", "d2", "d3", "d4", "d5", "d6", "delayed", "xor_b"]
+DIRECT_PATH = ["limiter1", "limiter", "direct", "xor_a"]
+DELAYED_PATH = ["limiter1", "limiter", "d1", "d2", "d3", "d4", "d5", "d6", "delayed", "xor_b"]
 OUTPUTS = {"cml": ["outbuf_cml"], "cmos": [f"outbuf_{gate}" for gate in GATES]}
 CORE_RUNS = [name for name, _, _ in RUNS if name in ("direct", "delayed", "xor_a", "xor_b") or name.startswith("outbuf")]
 
-# Device groups by instance path under xdut; the core's parts come from its schematic
+# Device groups by instance path under xdut; the limiter's two stages and the core's parts come from
+# their schematics
+LIMITER_STAGE2 = ("outp", "outn", "tail3")
 GROUPS = {
-    "limiter": ("xlimiter.",),
     "d1": ("xd1.", "xload1."),
     "d2": ("xd2.",),
     "d3": ("xd3.",),
@@ -498,6 +503,19 @@ def is_transistor(model):
     return "fet" in model
 
 
+def limiter_groups(root):
+    """The limiter's devices by stage: stage 2 is every device on its outputs or its tail, stage 1 the rest."""
+    limiter = ngspice.read_netlist(os.path.join(root, "spice", "limiter.spice")).get("limiter")
+    if limiter is None:
+        raise MeasureError("spice/limiter.spice lacks its subcircuit")
+    second = sorted(name for name, nodes, _ in limiter[1] if set(nodes) & set(LIMITER_STAGE2))
+    first = sorted(name for name, _, _ in limiter[1] if name not in second)
+    if not first or not second:
+        raise MeasureError("the limiter's devices do not split into two stages")
+    return {"limiter1": tuple(f"xlimiter.{name}." for name in first),
+            "limiter": tuple(f"xlimiter.{name}." for name in second)}
+
+
 def core_groups(root):
     """Device groups of the core's parts from the schematic under spice/."""
     core = ngspice.read_netlist(os.path.join(root, "spice", "core.spice")).get("core")
@@ -799,7 +817,7 @@ def run_terms(spectra, slopes, groups, shaping, loads):
             if count == 0:
                 raise MeasureError(f"run {name}: no device matches group {group}")
             shape = np.ones_like(frequency)
-            if name == "limiter":
+            if name in ("limiter1", "limiter"):
                 shape = shaping["duty"]
             elif group in ("delayed_weights", "ladder"):
                 shape = shaping["delay"]
@@ -922,6 +940,7 @@ def estimate(root, folder, header, netlist, vdd, sessions):
         if not present(split_circuits, net):
             raise MeasureError(f"net {net} is not in the netlist")
     groups = dict(GROUPS)
+    groups.update(limiter_groups(root))
     groups.update(core_groups(root))
     loads = shared_loads(root)
 
@@ -965,7 +984,7 @@ def estimate(root, folder, header, netlist, vdd, sessions):
     sessions.remove(batch)
     loop_frequency = transfers[0][0]
     loops = {"duty": loop_gain(transfers[0][1], held["gain1"]), "delay": loop_gain(transfers[1][1], held["gain2"])}
-    frequency = spectra["limiter"][0]
+    frequency = spectra["limiter1"][0]
     for name, (run_frequency, totals) in spectra.items():
         check_claimed(totals, groups)
         if run_frequency.shape != frequency.shape or not np.allclose(run_frequency, frequency):
@@ -1037,7 +1056,7 @@ def estimate(root, folder, header, netlist, vdd, sessions):
     report.append(("added_fs", added * femto))
     print("jitter: each stage term is its own devices at its own crossing over its slope there; the core's parts "
           "are split on the schematic under spice/" + ("" if hierarchical else ", scaled to the extracted core"))
-    print(f"jitter: the limiter, ctl1 and ref1 terms are inside the duty loop and the ladder, ctl2 and "
+    print(f"jitter: the limiter's two stages, ctl1 and ref1 terms are inside the duty loop and the ladder, ctl2 and "
           f"interpolator weight terms inside the delay loop; worst output {worst_output}")
     for name, devices in largest.items():
         listed = ", ".join(f"{device} {value * femto:.0f} fs" for device, value in devices)

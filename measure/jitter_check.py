@@ -99,6 +99,10 @@ def main():
 
 def check(root, folder, header, netlist, vdd, temperature, sessions):
     period = 1 / jitter.FIN
+    # the check runs the core's schematic, on which the estimate splits the core, where the core is extracted
+    if not jitter.core_is_hierarchical(ngspice.read_netlist(netlist)):
+        netlist = jitter.schematic_core_netlist(netlist, root, folder)
+        print("jitter_check: the core is extracted; the check runs its schematic", flush=True)
     circuits = ngspice.read_netlist(netlist)
     circuits.update(ngspice.read_netlist(os.path.join(root, "spice", "damsel.spice")))
     state = jitter.settle(root, folder, header, netlist, vdd)
@@ -128,8 +132,13 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
             raise MeasureError(f"net {net} is not in the netlist")
     plus, minus = jitter.TAPS[cell]
 
-    # sources: current noise into d(cell)'s output, into one interpolator tail and into the converter output
+    # sources: current noise into the limiter's first-stage output, into d(cell)'s output, into one
+    # interpolator tail and into the converter output
+    first_p, first_n = jitter.LIMITER1
     sources = {
+        "first": (f"Gcheck_first {first_n} {first_p} check_first 0", "limiter1", 1.0,
+                  [("first", jitter.LIMITER1, 0.0, False), ("lim", jitter.LIMITER, 0.0, False),
+                   ("output", ("out_cmos", None), vdd / 2, False)]),
         "chain": (f"Gcheck_chain {minus} {plus} check_chain 0", f"d{cell}", weights[cell],
                   [(f"t{cell}", (plus, minus), 0.0, False), ("b", jitter.B, 0.0, False), ("output", ("out_cmos", None), vdd / 2, True)]),
         "tail": (f"Gcheck_tail {tail_net} 0 check_tail 0", "delayed", 1.0,
@@ -137,8 +146,8 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
         "gate": (f"Gcheck_gate 0 {gate_net} check_gate 0", "outbuf_convert", 1.0,
                  [("output", ("out_cmos", None), vdd / 2, False)]),
     }
-    print(f"jitter_check: noise into d{cell}'s output (weight {weights[cell]:.3f}), into tail {tail} "
-          f"and into the converter output", flush=True)
+    print(f"jitter_check: noise into the limiter's first stage, into d{cell}'s output (weight {weights[cell]:.3f}), "
+          f"into tail {tail} and into the converter output", flush=True)
 
     # predict each source with the estimate's own runs
     resistance = noise_resistance(HOLD, temperature)
@@ -146,7 +155,8 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     lines += [f"Rcheck_{name} check_{name} 0 {resistance:.6g}" for name in sources]
     session = jitter.open_session(sessions, jitter.deck_front(root, header, netlist, 1) + stage_lines + lines
                                   + [".end", ""], folder, "check_noise")
-    runs = sorted({run for _, run, _, _ in sources.values()}, key=[name for name, _, _ in jitter.RUNS].index)
+    # the limiter's second stage too, for the first stage's source taken at the limiter's output
+    runs = sorted({run for _, run, _, _ in sources.values()} | {"limiter"}, key=[name for name, _, _ in jitter.RUNS].index)
     spectra, _ = jitter.stage_runs(jitter.Stages(session, folder, "check_noise"), state, vdd, runs, shares)
     jitter.close_session(sessions, session)
     predicted = {}
@@ -156,11 +166,18 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
         if density is None:
             raise MeasureError(f"no noise from rcheck_{name}")
         predicted[name] = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD))) / state["slopes"][run]
+    # the same source as a reading at the limiter's output, with stage 2 at its crossing
+    frequency, totals = spectra["limiter"]
+    density = totals.get("rcheck_first")
+    if density is None:
+        raise MeasureError("no noise from rcheck_first at the limiter's output")
+    at_output = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD))) / state["slopes"]["limiter"]
 
     # scale each source to a few picoseconds at its stage, then run the transients
     gains = {name: GAIN * TARGET / value for name, value in predicted.items()}
     stop = WARMUP + CYCLES * period
-    nets = list(dict.fromkeys(["out_cmos", plus, minus] + list(jitter.A) + list(jitter.B)))
+    nets = list(dict.fromkeys(["out_cmos", plus, minus] + list(jitter.LIMITER1) + list(jitter.LIMITER)
+                              + list(jitter.A) + list(jitter.B)))
     probes = " ".join(f"v({net})" for net in nets)
 
     def transient(name):
@@ -196,8 +213,11 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     report = [(f"check_chain_d{cell}_weight", weights[cell])]
     femto = 1e15
     for name, (_, run, weight, measures) in sources.items():
-        label = {"chain": f"check_chain_d{cell}", "tail": f"check_tail{tail}", "gate": "check_gate_convert"}[name]
+        label = {"first": "check_first_limiter", "chain": f"check_chain_d{cell}", "tail": f"check_tail{tail}",
+                 "gate": "check_gate_convert"}[name]
         report.append((f"{label}_predicted_fs", TARGET * femto))
+        if name == "first":
+            report.append((f"{label}_at_output_predicted_fs", at_output * gains[name] / GAIN * femto))
         for place, net, level, b_only in measures:
             expected = TARGET if place.startswith("t") else weight * TARGET
             shifts = paired_shifts(edges("clean", net, level, b_only), edges(name, net, level, b_only))

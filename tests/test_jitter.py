@@ -242,8 +242,17 @@ def test_every_device_is_claimed_once():
         jitter.check_claimed(totals, {"d1": ("xd1.",), "d2": ("xd2.",), "pair": ("xd1.xpairp.",)})
 
 
+def test_limiter_splits_into_its_two_stages():
+    groups = jitter.limiter_groups(".")
+    assert "xlimiter.xout1." in groups["limiter"] and "xlimiter.xtail3." in groups["limiter"]
+    assert "xlimiter.xrload2p." in groups["limiter"]
+    assert "xlimiter.xin1." in groups["limiter1"] and "xlimiter.xrgate." in groups["limiter1"]
+    assert "xlimiter.xtrim1." in groups["limiter1"] and not set(groups["limiter"]) & set(groups["limiter1"])
+
+
 def test_groups_cover_the_runs():
     groups = dict(jitter.GROUPS)
+    groups.update(jitter.limiter_groups("."))
     groups.update(jitter.core_groups("."))
     prefixes = [prefix for members in groups.values() for prefix in members]
     assert len(prefixes) == len(set(prefixes))
@@ -459,10 +468,13 @@ def test_run_terms_divide_own_noise_by_the_slope():
     expected = np.sqrt(2e-16 * (jitter.BAND[1] - jitter.BAND[0])) / 1e9
     assert terms["d2"] == {"d2": pytest.approx(expected, rel=1e-6)}
     assert {device for device, _ in largest["d2"]} == {"xd2.xpairp", "xd2.xpairn"}
-    # the limiter sits inside the duty loop, so a zero sensitivity removes it
-    spectra = {"limiter": flat_spectra(["xdut.xlimiter.xin1.m", "xdut.xduty.xreplicatail.m"])}
-    terms, _ = jitter.run_terms(spectra, {"limiter": 1e9}, {**groups, "limiter": ("xlimiter.",)}, shaping, loads)
-    assert terms["limiter"]["limiter"] == 0.0 and terms["limiter"]["duty_loop"] == 0.0
+    # both limiter stages sit inside the duty loop, so a zero sensitivity removes them and ref1's replica
+    spectra = {"limiter1": flat_spectra(["xdut.xlimiter.xin1.m", "xdut.xduty.xreplicatail.m"]),
+               "limiter": flat_spectra(["xdut.xlimiter.xout1.m"])}
+    stages = {"limiter1": ("xlimiter.xin1.",), "limiter": ("xlimiter.xout1.",)}
+    terms, _ = jitter.run_terms(spectra, {"limiter1": 1e9, "limiter": 1e9}, {**groups, **stages}, shaping, loads)
+    assert terms["limiter1"]["limiter1"] == 0.0 and terms["limiter1"]["duty_loop"] == 0.0
+    assert terms["limiter"] == {"limiter": 0.0}
 
 
 def test_run_terms_fail_on_a_group_that_matches_nothing():
@@ -486,6 +498,7 @@ def settled_waves(period=5e-9, lag=20e-12):
     def pair(net, difference, middle=1.2):
         wave[net[0]], wave[net[1]] = middle + difference / 2, middle - difference / 2
 
+    pair(jitter.LIMITER1, 0.2 * np.sin(omega * time))
     pair(jitter.LIMITER, 0.6 * np.sin(omega * time))
     for k in range(1, 7):
         pair(jitter.TAPS[k], 0.5 * np.sin(omega * (time - k * 0.3e-9)))
@@ -512,6 +525,7 @@ def test_settled_state_reads_slopes_and_levels():
     time, wave, omega = settled_waves(period)
     state = jitter.settled_state(time, wave, 1.8, 4 * period, 8 * period)
     slopes = state["slopes"]
+    assert slopes["limiter1"] == pytest.approx(0.2 * omega, rel=1e-3)
     assert slopes["limiter"] == pytest.approx(0.6 * omega, rel=1e-3)
     assert slopes["d3"] == pytest.approx(0.5 * omega, rel=1e-3)
     assert slopes["direct"] == pytest.approx(0.25 * omega, rel=1e-3)
