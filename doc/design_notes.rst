@@ -347,8 +347,9 @@ Jitter estimate
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so the jitter bench estimates the added jitter from .noise at each
 stage's edge crossing. You run it with ``signoff sim signoff/damsel.toml jitter
---corner tt``. It takes about 5 minutes of wall time at tt and runs two ngspice
-processes at once for part of that.
+--corner tt``. On the extracted core it took 13 minutes of wall time at tt
+(commit 7a9d8d1, beside other runs), with two ngspice processes at once for
+part of that.
 
 Settled state
    The bench runs the doubler from enable with both loops closed for 1 us
@@ -431,12 +432,13 @@ Band and total
 
 Figures
    These come from ``signoff sim`` runs of the jitter bench at tt and ss_cold
-   on commit 1964ad5, on the schematic. Chain cells d1 to d6 each read 0.40 to
-   0.43 ps at tt and 0.44 to 0.47 ps at ss_cold before their weight. Taps 2,
-   3 and 4 carry 36%, 60% and 5% of the interpolator's current at tt and 62%,
-   38% and 0.5% at ss_cold, so d3 counts with a weight of 0.64 at tt and 0.38
-   at ss_cold. A path's figure is the quadrature sum of its stages, with the
-   chain cells weighted.
+   on commit 7a9d8d1, on the extracted core with the core's parts split on
+   its schematic. Each whole-core check read 0.88 to 0.94 at tt, so the
+   extraction lowers the core's own noise at each crossing a little. Taps 2,
+   3 and 4 carry 56%, 43% and 1.6% of the interpolator's current at tt and
+   73%, 27% and 0.2% at ss_cold, so d3 counts with a weight of 0.44 at tt and
+   0.27 at ss_cold. A path's figure is the quadrature sum of its stages, with
+   the chain cells weighted.
 
    .. list-table::
       :header-rows: 1
@@ -445,53 +447,75 @@ Figures
       * - Term
         - tt (fs)
         - ss_cold (fs)
-      * - Limiter, own devices, in the duty loop
-        - 1471
-        - 1555
-      * - ref1 (duty loop's replica) at the limiter, in the duty loop
-        - 967
-        - 971
+      * - Limiter stage 1, own devices, in the duty loop
+        - 747
+        - 829
+      * - ref1 (duty loop's replica) at stage 1, in the duty loop
+        - 163
+        - 132
+      * - Limiter stage 2, own devices, in the duty loop
+        - 501
+        - 529
+      * - Chain cells d1 to d6, each before its weight
+        - 281 to 306
+        - 290 to 323
       * - Direct interpolator
-        - 255
-        - 295
+        - 246
+        - 238
       * - Delayed interpolator, devices on B
-        - 294
-        - 484
+        - 326
+        - 411
       * - Delayed interpolator, weight devices, in the delay loop
-        - 760
-        - 735
+        - 214
+        - 115
       * - Thresholds at the delayed interpolator, in the delay loop
-        - 96
-        - 63
+        - 31
+        - 14
       * - XOR, A crossing / B crossing
-        - 311 / 442
-        - 265 / 459
+        - 231 / 380
+        - 193 / 377
       * - Output buffer, CML driver
-        - 296
-        - 242
+        - 209
+        - 167
       * - Output buffer, converter / inverters / NAND / driver
-        - 655 / 187, 182 / 253 / 62
-        - 621 / 175, 183 / 264 / 34
+        - 742 / 173, 155 / 139 / 79
+        - 758 / 220, 210 / 184 / 45
       * - ctl1, ctl2 and nbias through both loops
-        - 285, 75, 454
-        - 282, 96, 500
+        - 287, 70, 514
+        - 274, 69, 152
       * - Direct and delayed path at out_cmos
-        - 1956, 2224
-        - 2009, 2306
+        - 1257, 1401
+        - 1335, 1490
       * - Added jitter, CMOS output (worst) / CML output
-        - 2163 / 2050
-        - 2240 / 2134
+        - 1457 / 1239
+        - 1450 / 1195
 
-   The loops read 1.23 MHz at 71 degrees (duty) and 0.71 MHz at 83 degrees
-   (delay) at tt, and 1.54 MHz at 64 degrees and 1.39 MHz at 75 degrees at
-   ss_cold. At tt two thirds of the variance comes from the limiter, which
-   both paths carry. Its largest devices are the gate bias resistor xrgate
-   (0.68 ps) and, through ref1, the replica's tail and input (0.75 and
-   0.57 ps). The output buffer's converter makes 9% and the delayed
-   interpolator's weight devices 6%, mostly the bump mirrors (xbump2, xbump3,
-   xstay1out). nbias, through
-   the bias diode alone, moves every edge by about 1.9 ps per mV once both
-   loops have answered, which is 4%. The chain makes 4%.
+   The loops read 1.31 MHz at 69 degrees (duty) and 1.00 MHz at 80 degrees
+   (delay) at tt, and 1.62 MHz at 61 degrees and 1.09 MHz at 78 degrees at
+   ss_cold. Stage 1's largest devices are Rgate (358 fs at tt) and the input
+   pair (310 fs each), stage 2's its pair (343 fs each). The converter's are
+   its level shifters and their current sources (xshiftn 320 fs, xshiftp
+   312 fs, xsourcen 286 fs at tt). nbias moves every edge through the bias
+   diode alone, 512 fs at tt and 151 fs at ss_cold.
+
+   The row has had two circuit attempts. The first, on the control paths
+   (filtered ref1, 100 uA lift followers, the ladder at 60 uA, 25 uA
+   steering, degenerated bump mirrors, pairs sized for a quarter of their
+   thermal noise in flicker), read 2059 fs at tt on the schematic (commit
+   f0186bf). The second quietened the output buffer's CMOS path (converter
+   at 0.8 mA, larger inverters and NAND) and the limiter's input pair
+   (w = 80, l = 0.7), and read 1723 fs at tt on the schematic (commit
+   91b6ad1) and 1719 fs on the extracted core (commit 8fba418). Counting the
+   limiter as two stages then gave 1457 fs. The third, tried on a copy of
+   commit 7a9d8d1 and not kept, doubled Ccouple and halved Rgate (kT/C at
+   the gate down by the square root of 2) and drew stage 2's pair at
+   w = 120, l = 0.3 (four times the area, against flicker). It read 1452 fs
+   at tt: Rgate's term fell from 358 to 329 fs and stage 2's pair from 343 to
+   321 fs each, but the larger gates slowed stage 1's output and raised its
+   pair's terms from 310 to 325 fs, and ``edge_range`` rose from 5.5% to 6.0%
+   at ff_hot, 100 C and 125 MHz for the same reason. At 600 fs every term
+   above would have to fall by about 2.4 times; the converter and the
+   limiter's two stages alone make 1.2 ps at tt, and the row stays open.
 
 Transient check
    ``make jitter-check`` tests the method against transients that carry
@@ -502,9 +526,11 @@ Transient check
    sinc squared shape of the held samples. The bench scales each source for
    a 3 ps prediction at its own stage, holds ctl1, ctl2 and nbias, and
    compares the crossings of each noisy run with those of a clean run over
-   60 input cycles. It fails when any ratio leaves 0.6 to 1.6. The run at tt
-   on commit ca25f73 gave these figures, and with 120 crossings each RMS
-   carries about 6.5% of statistical error.
+   60 input cycles. It fails when any ratio leaves 0.6 to 1.6. Where the core
+   is extracted, the check runs the core's schematic, on which the estimate
+   splits the core. The run at tt on commit 7a9d8d1 (``signoff sim`` of the
+   jitter_check bench, 18 minutes of wall time) gave these figures, and with
+   120 crossings each RMS carries about 6.5% of statistical error.
 
    .. list-table::
       :header-rows: 1
@@ -515,39 +541,57 @@ Transient check
         - Expected (fs)
         - Measured (fs)
         - Ratio
+      * - Current noise into the limiter's stage 1 output
+        - stage 1 output
+        - 3000
+        - 3117
+        - 1.04
+      * - Current noise into the limiter's stage 1 output
+        - limiter output
+        - 3000
+        - 3092
+        - 1.03
+      * - Current noise into the limiter's stage 1 output
+        - every out_cmos edge
+        - 3000
+        - 3272
+        - 1.09
       * - Current noise into d3's output
         - t3
         - 3000
-        - 3450
+        - 2985
+        - 0.99
+      * - Current noise into d3's output
+        - B, with d3's weight of 0.581
+        - 1743
+        - 2005
         - 1.15
       * - Current noise into d3's output
-        - B, with d3's weight of 0.645
-        - 1934
-        - 2527
-        - 1.31
-      * - Current noise into d3's output
         - out_cmos edges from B
-        - 1934
-        - 2705
-        - 1.40
+        - 1743
+        - 2184
+        - 1.25
       * - Current noise into tail 2 of the delayed interpolator
         - B
         - 3000
-        - 2692
-        - 0.90
+        - 2635
+        - 0.88
       * - Current noise into tail 2 of the delayed interpolator
         - out_cmos edges from B
         - 3000
-        - 2411
-        - 0.80
+        - 2793
+        - 0.93
       * - Current noise into the converter's output
         - every out_cmos edge
         - 3000
-        - 2733
-        - 0.91
+        - 2518
+        - 0.84
 
+   The same source taken at the limiter's output, with stage 2 at its
+   crossing, predicts 4128 fs, 1.33 times what the limiter's output
+   measured, which is what counting the limiter as one stage overstated.
    Where noise enters a stage, the estimate holds to within about 15%. The
    share rule undercounts the cell that feeds the mid-swing tap: d3's noise
-   reaches B with a weight of 0.73 of its own jitter, against a current share
-   of 0.64, because the other tap is nearly settled when B crosses. Treat the
-   chain's figure as about 15% low at that cell.
+   reaches B with a weight of about 0.67 of its own jitter, against a current
+   share of 0.58, because the other tap is nearly settled when B crosses.
+   Treat the chain's figure as about 15% low at that cell.

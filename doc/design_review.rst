@@ -142,9 +142,12 @@ numbered R3.
        its own crossing, the delayed interpolator at the state of B's
        crossing, chain cells counted in full up to the active taps, loop noise
        through its working transfer, band stated, a stage that matches no
-       device fails.
+       device fails. The limiter counts as two stages, each at its own
+       output, since stage 2's switching cuts short the slope at the
+       limiter's output.
      - ``added_jitter`` at tt and ss_cold; ``make jitter-check`` against a
-       transient with seeded noise
+       transient with seeded noise on the limiter's stage 1, a chain cell,
+       an interpolator tail and the converter
    * - R3-2
      - serious
      - Wideband noise reached the signal through control paths: ref1 and the
@@ -170,8 +173,10 @@ numbered R3.
      - The delay step bench stepped at 0.8 us while ctl2 still drifted, and
        read the drift as 16% overshoot.
      - The step benches restart from the settled loop voltages and step once
-       the loops have settled.
-     - ``delay_loop_overshoot``, ``duty_loop_overshoot``
+       the loops have settled; delay_step waits 0.8 us after the restart,
+       until the restart's kick on ctl2 has died at ff_hot.
+     - ``delay_loop_overshoot`` (still 11.2% at ff_hot and 200 MHz, open),
+       ``duty_loop_overshoot``
    * - R3-5
      - minor
      - ``limiter_duty`` read 0.64% at ff_hot, 125 MHz, 45% input, because the
@@ -191,7 +196,11 @@ numbered R3.
      - CI took 39 to 43 minutes before extraction, and the extracted core
        slows every closed-loop run.
      - Closed-loop runs no longer than the loops need, restarts from the
-       settled loop voltages, no row-less bench in ``signoff run``.
+       settled loop voltages, no row-less bench in ``signoff run``. The first
+       CI run on the extracted core ran past its 7200 s limit, so the
+       simulations now read the extraction with each transistor's fingers
+       joined into one instance (``layout/fingers.py``), which halves the
+       cost of each time step.
      - CI wall time in the README
    * - R3-8
      - minor

@@ -18,29 +18,24 @@ The duty loop senses the output of the first chain cell (d1), whose two levels s
 
 ## Results
 
-Figures are from the schematic with junction areas and estimated wire loads, from before the core was drawn. Every top-level row now simulates the drawn core's extraction instead, and these rows have not been rerun on it yet (see Drawn core below). Each figure is the worst over the corners and points that the row runs, from the `signoff run signoff/damsel.toml` of the CI run on commit 60e9a96 (`signoff run` took 3027 s on 8 cores; that run did not print the whole script's time, which `.ci/run` now prints). The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter figures come from `signoff sim` runs of the jitter bench at tt and ss_cold after its operating point was corrected (see the design notes), not from that CI run, which still had the doubler disabled during .noise. Rows that miss stand in `signoff/pending` with their reason.
+Every top-level row simulates schematic blocks around the drawn core's C-only extraction, with each transistor's fingers joined (see Drawn core). The figures below come from single-bench `signoff sim` runs of commits 8fba418 and 7a9d8d1 made before the CI run; a row that none of them ran is marked so. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. Rows that miss stand in `signoff/pending` with their reason.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| doubles_tt | 2 cycles per input cycle | 2 on both outputs | tt, whole input range | met |
-| doubles_corners | 2 cycles per input cycle | 2 on both outputs | every corner | met |
-| fin_spur | at least 26 dBc, 8 mismatch samples | 28.4 dBc | ff_hot, 200 MHz, sample 6 | met |
-| f4_spur | at least 26 dBc | 36.2 dBc | ff_hot at -40 C, 200 MHz | met |
-| fin_spur_40 (stretch) | at least 40 dBc | 47.4 dBc | tt, 125 MHz | met |
-| added_jitter | at most 600 fs | 2.16 ps at tt, 2.24 ps at ss_cold (estimate from .noise) | ss_cold, CMOS output | missed, pending |
-| limiter_duty | at most 0.5% | 0.64% | ff_hot, 125 MHz, 45% input | missed, pending |
-| output_duty | at most 1% | 0.46% | tt, 200 MHz, 45% input | met |
-| output_duty_05 (stretch, for after extraction) | at most 0.5% | 0.46% (schematic) | tt, 200 MHz, 45% input | met on the schematic |
-| duty_loop_overshoot | at most 10% | 6.5% | ss_cold, 200 MHz | met |
-| delay_loop_overshoot | at most 10% | 16.0% | tt, 200 MHz | missed, pending |
-| supply_current | at most 16 mA | 14.2 mA | tt | met |
-| model_fin_spur | within 3 dB | not measured |  | pending, no model yet |
-| xor_tail_headroom | at least 0.2 V | 0.217 V | ss_cold | met |
-| edge_range | at least 5% | 5.16% | ff_hot at 100 C, 125 MHz | met |
-| delay_low_end | at most 90 deg | 87.4 deg | ss_cold at 100 C, 200 MHz | met |
-| delay_high_end | at least 90 deg | 92.7 deg | ff_hot at -40 C, 125 MHz | met |
-| interpolator_monotonic | 0 reversals | 0 | every corner | met |
-| lock_slope (own row) | at least 0.7 | 0.80 | ss_cold | met |
+| Row | Limit | Worst figure | Where | Netlist and run | Status |
+|---|---|---|---|---|---|
+| doubles_tt, doubles_corners | 2 cycles per input cycle | 2 on both outputs | every corner crossing, 125 and 200 MHz, 200 and 600 mV | extracted core, `make crossings` on 7a9d8d1 | met at the crossings |
+| fin_spur | at least 26 dBc, 8 mismatch samples | 32.7 dBc | ff_hot, 200 MHz, sample 6 | extracted core, `signoff sim` of spur at ff_hot on 7a9d8d1 | met there; tt and ss_cold not run |
+| f4_spur | at least 26 dBc | 37.4 dBc | tt at -40 C, 200 MHz | extracted core, `signoff sim` of spur at tt on 8fba418 | met there |
+| added_jitter | at most 600 fs | 1457 fs at tt, 1450 fs at ss_cold | CMOS output | extracted core (split on its schematic), `signoff sim` of jitter on 7a9d8d1 | missed, pending |
+| limiter_duty | at most 0.5% | 0.034% | tt, 125 MHz, 45% input | extracted core, `signoff sim` of settle on 8fba418 | met at tt |
+| output_duty | at most 1% | 0.34% | tt, 125 MHz, 45% input | as above | met at tt |
+| duty_loop_overshoot | at most 10% | 9.35% | ss_cold, 200 MHz | extracted core, `signoff sim` of duty_step on 8fba418 | met |
+| delay_loop_overshoot | at most 10% | 11.2% | ff_hot, 200 MHz | extracted core, `signoff sim` of delay_step on 7a9d8d1 | missed, pending |
+| supply_current | at most 16 mA | 15.22 mA | tt | extracted core, `signoff sim` of supply on 7a9d8d1 | met |
+| model_fin_spur | within 3 dB | not measured |  |  | pending, no model yet |
+| xor_tail_headroom | at least 0.2 V | 0.217 V | ss_cold | XOR schematic, `make crossings` on 7a9d8d1 | met |
+| edge_range | at least 5% | 5.51% | ff_hot at 100 C, 1.62 V, 125 MHz | limiter schematic, `make crossings` on 7a9d8d1 | met |
+| delay_low_end | at most 90 deg | 89.02 deg | ss_cold at 100 C, 200 MHz | extracted core, `signoff sim` of delay on 8fba418 | met |
+| delay_high_end | at least 90 deg | 92.22 deg | ff_hot at -40 C, 125 MHz | extracted core, `signoff sim` of delay on 7a9d8d1 | met |
 
 ## Drawn core
 
@@ -48,19 +43,20 @@ The core holds both interpolators, the XOR, the output buffer and the A, B and X
 
 ![The drawn core, rendered by layout/render.py](doc/core_layout.png)
 
-Each block is a stack of rows, with the met3 trunks of its nets in channels at both sides and met4 buses between the blocks. Equal transistors on one source are interleaved around that source (ABBA where each has two fingers or more), and pairs that share both drains, such as the interpolator's tap pairs and the XOR's upper quad, are interleaved with each other. Every row and every p-well pocket ends in a dummy whose gate, drain and source sit on one net, so LVS drops it. Each load resistor is split into two parallel legs, interleaved ABBA between two shorted dummy legs. The XOR's followers and lower pair and the output buffer's level shifters sit in p-well pockets over deep n-well, each with its body tap on its source. Xdirect is the mirror image of Xdelayed, which is the same drawn cell, and the A and B routes mirror each other, with equal length and equal neighbours. Fingers are up to 30 um wide (6 um in the output buffer), which keeps the extraction near 350 devices.
+Each block is a stack of rows, with the met3 trunks of its nets in channels at both sides and met4 buses between the blocks. Equal transistors on one source are interleaved around that source (ABBA where each has two fingers or more), and pairs that share both drains, such as the interpolator's tap pairs and the XOR's upper quad, are interleaved with each other. Every row and every p-well pocket ends in a dummy whose gate, drain and source sit on one net, so LVS drops it. Each load resistor is split into two parallel legs, interleaved ABBA between two shorted dummy legs. The XOR's followers and lower pair and the output buffer's level shifters sit in p-well pockets over deep n-well, each with its body tap on its source. Xdirect is the mirror image of Xdelayed, which is the same drawn cell, and the A and B routes mirror each other, with equal length and equal neighbours.
 
-The figures below come from `signoff run signoff/core.toml` on the layout of the block sizes before the signal pairs were resized for 1 mV of offset. The resized core passes DRC and LVS, but its area and tail voltage have not been taken again. The tail voltage is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
+`make extract` draws the core, has `signoff extract` write Magic's C-only extraction to `build/extracted/core.spice`, and runs `layout/fingers.py` over it. Magic extracts every finger as a device of its own, 416 transistors against 190 in the schematic, which doubled the cost of every closed-loop run (see the design notes). The script joins the fingers that share all four nets, width and length into one instance with m and the kit's mult parameter set to their count, so each finger keeps its width's model bin and the group keeps the mismatch of all its fingers, and it drops the 577 capacitors under 0.1 fF, which hold 27 of the 5804 fF. `signoff/damsel.toml` simulates that joined netlist (`build/extracted/core.joined.spice`) in every top-level row; `signoff/core.toml` signs off the drawn core on Magic's own extraction.
+
+These figures come from `signoff run signoff/core.toml` in the CI run named under Results. `xor_tail_v` is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS, Magic and netgen | 155 devices and 24 ports match |
-| Area | 41716 um² |
-| xor_tail_headroom (at least 0.2 V) | 0.533 V at tt, 0.223 V at ss_cold, 0.865 V at ff_hot |
+| LVS, Magic and netgen | 175 devices and 24 ports match |
+| Area | 85972 um² (241.0 x 356.7 um) |
+| Wiring capacitance | 5804 fF |
+| xor_tail_headroom (at least 0.2 V) | CORE_TAIL |
 | Planted fault (B pair crossed at the XOR) | caught by LVS |
-
-One `signoff sim signoff/damsel.toml func --corner tt --at fin=200e6 --at amp=0.4 --at wave=0` with the extracted core counted 2 cycles per input cycle on both outputs. It took 131 s against 75 s for the schematic core on the same point, so the closed-loop benches will run about twice as long as before.
 
 ## Ports
 
@@ -77,84 +73,95 @@ With en low every tail is off, both loops are preset (ctl1 to ref1, ctl2 to the 
 
 ## Running it
 
-You need `signoff`, the project's sign-off tool, with ngspice 45 and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, KLayout's Python module in `$PYTHON_EXE` and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Run the whole doubler at typical and print its figures (doubling over the input range, then the spurs):
 
     make doubler
 
-Run the tests of the measurement code:
+Run the tests of the measurement code and of the layout scripts:
 
     make test
 
-Both commands install their Python packages (numpy, pytest) first. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests.
+Both commands install their Python packages (numpy, pytest) first, and `make doubler` draws and extracts the core first. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests and `make extract`.
 
-Three longer runs stay out of CI and write their records, failures too, under `build/records/`:
+Four longer runs stay out of CI and write their records, failures too, under `build/records/`:
 
 | Command | What it runs | Record |
 |---|---|---|
 | `make startup` | The delay loop from each end of ctl2 at the slowest and fastest cells | `startup.txt` |
 | `make crossings` | The limiter, delay and xor benches and the doubling bench once at each corner crossing | `crossings.txt` |
-| `make mismatch` | The spur bench at tt and ss_cold, 200 MHz, over 30 mismatch samples of seed 1, and the 3 sigma f_in spur | `mismatch.txt` |
+| `make mismatch` | The spur bench at tt and ss_cold, 200 MHz, over 30 mismatch samples of seed 1 on the schematic, and the 3 sigma f_in spur | `mismatch.txt` |
+| `make jitter-check` | The jitter estimate against transients that carry seeded noise, at tt | `jitter_check.txt` |
 
-`signoff run` skips a bench that no row uses, so the `startup` bench runs only under `make startup`. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
+`signoff run` skips a bench that no row uses, so the `startup` and `jitter_check` benches run only under their make targets. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
 
-`make mismatch` draws with `signoff sim --seed 1`, which gives samples 10001 onwards, while CI's rows use samples 1 to 8. Run `make mismatch SAMPLES=2` to try the target quickly. The spectrum gives the size of each sample's f_in spur but not its sign, so the record turns each figure into the pulse alternation that would give it on ideal edges, takes the RMS of that alternation over the samples as its sigma with the mean taken as zero, and states the spur at 3 sigma. It also lists the mean and sigma of the figures in dB.
-`make jitter-check` compares the jitter estimate with transients that carry seeded noise at tt and writes `build/records/jitter_check.txt`.
+`make mismatch` draws with `signoff sim --seed 1`, which gives samples 10001 onwards, while CI's rows use samples 1 to 8. Run `make mismatch SAMPLES=2` to try the target quickly, and `JOBS=N` sets the runs at once for each corner (4). The spectrum gives the size of each sample's f_in spur but not its sign, so the record turns each figure into the pulse alternation that would give it on ideal edges, takes the RMS of that alternation over the samples as its sigma with the mean taken as zero, and states the spur at 3 sigma. It also lists the mean and sigma of the figures in dB.
 
 ## Start-up from the ends of ctl2
 
-`make startup` holds ctl2 at one end of its range for the operating point, enables the doubler, and takes the output duty over the 8 cycles before 1 us. On commit 60e9a96 (schematic):
+`make startup` holds ctl2 at one end of its range for the operating point, enables the doubler, and takes the output duty over the 8 cycles before 1 us. On commit 7a9d8d1, with the extracted core (fingers joined):
 
 | Cells | Input | ctl2 start | Output duty error at 1 us |
 |---|---|---|---|
-| slowest: ss, 1.62 V, 100 C | 200 MHz | 0.36 vdd | 0.23% |
-| slowest: ss, 1.62 V, 100 C | 200 MHz | 0.66 vdd | 8.3%, missed |
-| fastest: ff, 1.98 V, -40 C | 125 MHz | 0.36 vdd | 0.18% |
-| fastest: ff, 1.98 V, -40 C | 125 MHz | 0.66 vdd | 0.38% |
+| slowest: ss, 1.62 V, 100 C | 200 MHz | 0.36 vdd | 0.83% |
+| slowest: ss, 1.62 V, 100 C | 200 MHz | 0.66 vdd | 12.7%, missed |
+| fastest: ff, 1.98 V, -40 C | 125 MHz | 0.36 vdd | 0.05% |
+| fastest: ff, 1.98 V, -40 C | 125 MHz | 0.66 vdd | 0.29% |
 
 From the top of ctl2 at the slowest cells the delay starts beyond half the input period and ctl2 slews too slowly to lock within 1 us. The normal start from the tap 3 preset is held to 1% by the `output_duty` row.
 
+## Mismatch
+
+`make mismatch` on commit 7a9d8d1 (schematic; its record notes uncommitted changes, which were to `signoff/pending` only), 30 samples of seed 1 at 200 MHz:
+
+| Corner | Worst sample | Mean and sigma of the figures | Alternation sigma | 3 sigma f_in spur (target 32 dBc on the schematic) |
+|---|---|---|---|---|
+| tt | 35.38 dBc | 43.92 dBc, 4.68 dB | 0.260% of T | 32.20 dBc |
+| ss_cold | 35.23 dBc | 43.22 dBc, 4.16 dB | 0.271% of T | 31.87 dBc, 0.13 dB short |
+
+Every sample of both corners is above the row's 26 dBc. The 4 f_in spur over the same samples read 33.2 dBc at worst at tt and 30.7 dBc at ss_cold.
+
 ## Corner crossings
 
-`make crossings` runs the limiter, delay and xor benches and the doubling bench once at each crossing of the corners that the specification's ranges allow. On commit c8bae51 (schematic):
+`make crossings` runs the limiter, delay and xor benches and the doubling bench once at each crossing of the corners that the specification's ranges allow. The delay and doubling benches run the extracted core (fingers joined); the limiter and xor benches run those blocks' schematics. On commit 7a9d8d1:
 
 | Crossing | edge_range | xor_tail_headroom | delay_low_end | delay_high_end | Reversals | lock_slope | Output cycles per input cycle |
 |---|---|---|---|---|---|---|---|
 | Limit | at least 5% | at least 0.2 V | at most 90 deg | at least 90 deg | 0 | at least 0.7 | 2 |
-| Slow and cold: ss, 1.62 V, -40 C | 7.85% | 0.217 V | 76.8 deg | 143.4 deg | 0 | 0.80 | 2 |
-| Fast and hot at low supply: ff, 1.62 V, 100 C | 5.10% | 0.545 V | 63.5 deg | 104.2 deg | 0 | 0.98 | 2 |
-| ss with low resistors and capacitors, 1.62 V, -40 C | 5.13% | 0.272 V | 55.6 deg | 99.7 deg | 0 | 0.82 | 1.95 on out_p, out_n, missed |
-| ff with high resistors and capacitors, 1.98 V, 100 C | 7.82% | 0.841 V | 82.5 deg | 147.4 deg | 0 | 1.07 | 2 |
+| Slow and cold: ss, 1.62 V, -40 C | 8.42% | 0.217 V | 75.8 deg | 132.3 deg | 0 | 0.74 | 2 |
+| Fast and hot at low supply: ff, 1.62 V, 100 C | 5.51% | 0.545 V | 65.4 deg | 103.5 deg | 0 | 0.78 | 2 |
+| ss with low resistors and capacitors, 1.62 V, -40 C | 5.68% | 0.270 V | 54.2 deg | 92.2 deg | 0 | 0.74 | 2 |
+| ff with high resistors and capacitors, 1.98 V, 100 C | 8.17% | 0.838 V | 86.9 deg | 146.6 deg | 0 | 0.94 | 2 |
 
-Each figure is the worst over the band edges (and over 200 and 600 mV sine for the doubling). The miss is at 125 MHz with a 200 mV sine. There the chain cells are fast (d = 378 ps in the delay bench), so the delay loop starts far from lock at tap 3. Within the counted window, near 0.43 us, the CML output's swing dips from 0.37 V to 0.25 V and recovers, and one of its 40 cycles stays below the bench's 0.25 V threshold. out_cmos keeps every cycle. The case stands here as a miss, and the circuit has not been changed for it.
+Each figure is the worst over the band edges (and over 200 and 600 mV sine for the doubling). Every row is met at every crossing. The doubling miss that an earlier circuit had at ss with low resistors and capacitors (1.95 cycles on out_p, out_n at 125 MHz and 200 mV, commit c8bae51) is gone. The thinnest margins are delay_high_end at ss with low resistors and capacitors (2.2 deg) and edge_range at ff, 1.62 V and 100 C (0.5 points).
 
 ## Benches
 
 Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with the kit's sky130_fd_sc_hd__clkbuf_4 and out_p, out_n with an nfet_01v8 pair (w=10, l=0.15) biased as the next CML stage, and runs those loads from a supply of their own. Figures are printed as `name = number`. The whole-circuit figures are measured from the deck's waveforms by the Python package `measure/`.
 
-| Bench | What one run does | CPU time of one run |
+| Bench | What one run does | Wall time of one run |
 |---|---|---|
-| func | Whole doubler from enable, 0.3 us plus 20 input cycles, counts full-swing cycles on both outputs | 80 s |
-| spur | Settles from enable and restarts, then a DFT of both outputs over 16 whole input cycles at f_in, 2 f_in and 4 f_in | 115 s |
-| settle | Whole doubler from enable with a 45% or 55% square input, duty of the limiter and out_cmos over the last 8 cycles before 1 us | 168 s |
-| duty_step | Settles from enable and restarts, then a 5-point input duty step, overshoot of ctl1 over the next 0.8 us | 252 s |
-| delay_step | Settles from enable and restarts, then a 5% period step toward the band centre, overshoot of ctl2 over the next 0.8 us | 172 s |
-| supply | Settles from enable at 200 MHz and restarts, then the mean vdd current over 16 cycles | 163 s |
-| jitter | Settled transient for the crossing slopes and loop voltages, a transient with ctl1, ctl2 and nbias held and moved in turn, then .noise of each stage's own devices at its own crossing with both loops open (see the design notes) | about 5 minutes of wall time at tt, with two ngspice processes for part of it |
-| jitter_check | Settled transient, then transients with seeded noise on one chain cell, one interpolator tail and the converter output against the estimate's prediction; run by `make jitter-check`, not by a row | about 20 minutes of wall time |
-| delay | Chain and both interpolators, 31 points of ctl2, delay, reversals and slope at lock | 77 s |
+| func | Whole doubler from enable, 0.3 us plus 20 input cycles, counts full-swing cycles on both outputs | 65 to 280 s |
+| spur | Settles from enable and restarts, then a DFT of both outputs over 16 whole input cycles at f_in, 2 f_in and 4 f_in | 130 to 310 s |
+| settle | Whole doubler from enable with a 45% or 55% square input, duty of the limiter and out_cmos over the last 8 cycles before 1 us | 166 to 333 s |
+| duty_step | Settles from enable and restarts, then a 5-point input duty step, overshoot of ctl1 over the next 0.8 us | 338 to 429 s |
+| delay_step | Settles from enable and restarts, leads in for 0.8 us, then a 5% period step toward the band centre, overshoot of ctl2 over the next 0.8 us | 297 to 353 s |
+| supply | Settles from enable at 200 MHz and restarts, then the mean vdd current over 16 cycles | 142 s |
+| jitter | Settled transient for the crossing slopes and loop voltages, a transient with ctl1, ctl2 and nbias held and moved in turn, then .noise of each stage's own devices at its own crossing with both loops open (see the design notes) | 13 minutes at tt, with two ngspice processes for part of it |
+| jitter_check | Settled transient, then transients with seeded noise on the limiter's stage 1, one chain cell, one interpolator tail and the converter output against the estimate's prediction, on the core's schematic; run by `make jitter-check`, not by a row | 18 minutes at tt |
+| delay | Chain, both interpolators and the XOR through the core, 31 points of ctl2, delay, reversals and slope at lock | 122 to 314 s |
 | limiter | Limiter with its loads at three trim settings, edge moves | 21 s |
 | xor | XOR and output buffer with quadrature CML drivers, least tail voltage | 13 s |
 | core | Extracted core with quadrature CML drivers and its real loads, least XOR tail voltage (in `signoff/core.toml`) | 193 s |
 
-The times are user CPU seconds of one `signoff sim` point at tt and 200 MHz on one thread (ngspice, the post script and signoff's own work). The first six were measured on the decks of commit 8cacf05 on this project's shared 8-core machine while other work ran on it, each beside the deck that it replaced, which took 96, 136, 211, 278, 187 and 192 s in the same runs. settle and func changed only in the cycles that they keep, yet ran 20% and 16% faster than their old decks, so read a difference of that size as noise. The last four were measured on commit 724b11f. No whole `signoff run` was made after the change, so CI's new time is not measured here. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step and delay_step, 3 xor runs, 2 jitter runs and 1 supply run. The decks keep only the nodes and the cycles that are measured.
+The first eight are wall times of single `signoff sim` runs of commits 8fba418 and 7a9d8d1 on the extracted core with its fingers joined, each beside about seven other ngspice processes on this project's 8-core machine, so read them as the cost of a run inside a full `signoff run`; the ranges cover the corners and points that were run. The last three are user CPU seconds of one point at tt on commit 724b11f, before the core was joined. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step and delay_step, 3 xor runs, 2 jitter runs and 1 supply run. The decks keep only the nodes and the cycles that are measured.
 
 ### Restart from the settled loops
 
-The spur, step and supply benches settle the doubler from enable for 1 us, then restart it from where settling left it and lead in for 0.4 us before they measure. Settling runs with a 100 ps step limit, half the cost of the benches' own 50 ps, and the lead-in runs at 50 ps. The restart holds 39 nodes at their settled values for the operating point: both integrators, both sensing filters and the duty loop's replica, the input coupling, the limiter, the chain taps and the outputs (see `benches/restart.inc`). signoff keeps a run's mismatch sample across ngspice's reset, so settling and measuring see the same sample.
+The spur, step and supply benches settle the doubler from enable for 1 us, then restart it from where settling left it and lead in before they measure: 0.4 us for spur, duty_step and supply, 0.8 us for delay_step. Settling runs with a 100 ps step limit, half the cost of the benches' own 50 ps, and the lead-in runs at 50 ps. The restart holds 39 nodes at their settled values for the operating point: both integrators, both sensing filters and the duty loop's replica, the input coupling, the limiter, the chain taps and the outputs (see `benches/restart.inc`). signoff keeps a run's mismatch sample across ngspice's reset, so settling and measuring see the same sample.
 
-The four filtered thresholds restart at their operating-point values instead. They are their settled values, but the kick that enable gives them takes about 2 us to die, and ctl2 follows them. At tt and 200 MHz, ctl2 still drifted by 0.25 mV per 100 ns at 2 us in a continuous run, and the old delay_step bench read a drift of 21.6% of its step's change over the 100 ns before its step. The step benches now print that drift as `pre_step_drift_pct`.
+The four thresholds restart at their operating-point values, which are their settled values, since each is a divider of vdd that enable does not switch. The core's inner nodes are left to the operating point, since the extracted core names them otherwise, and they kick ctl2 by a few mV at the restart. At ff_hot and 200 MHz that kick was still dying 0.4 us later, with ctl2 falling by 3.7% of the step's change over the 100 ns before the step, so delay_step waits 0.8 us, after which the drift read 0.8% (commit 7a9d8d1). The step benches print that drift as `pre_step_drift_pct`.
 
 The limit on the settling step was chosen by its effect on where settling ends. Against a 50 ps limit, a 200 ps limit moved ctl2 at the end of settling by 22 mV at tt, more than the lead-in can take back, so it was not used. A 100 ps limit moved it by 3.7 mV. At the end of the lead-in ctl2 lay within 0.3 mV of its settled value at tt, and at ff_hot it came back from 9 mV away within 150 ns.
 
@@ -181,6 +188,6 @@ The f_in and 4 f_in figures that the rows read agree within 0.7 dB. The CMOS f_i
 | benches/ | ngspice decks and the shared harness |
 | measure/ | Waveform measurements and the jitter estimate |
 | signoff/ | The configurations, the locked limits and the pending list |
-| layout/ | The core's layout script and its picture |
-| tests/ | Tests of `measure/`, the start-up run and the planted faults |
+| layout/ | The core's layout script, its picture, and the finger joining of its extraction |
+| tests/ | Tests of `measure/` and `layout/fingers.py`, the start-up, crossing and mismatch runs, and the planted faults |
 | doc/ | Design review and design notes |
