@@ -267,6 +267,104 @@ Mismatch outside the pairs
    chain cell 0.44% from 50%, and d2 and d3 add 0.2% each. The 3 sigma f_in
    spur over 30 samples is in the mismatch record.
 
+Each pair's share of the alternation
+   A pair's offset moves the crossings at its input, the rising edge one way
+   and the falling edge the other, so it changes its path's duty by
+   2 sigma / (slope T). A's or B's duty error d gives the same f_in spur as
+   a pulse alternation of d, and errors of A and B add in quadrature (an
+   ideal XOR of two square waves, computed numerically). The duty loop holds
+   d1's output at 50%, so the limiter's pairs drop out and d1's offset moves
+   the limiter's duty, and with it A, by its whole amount. A chain cell
+   reaches B with its chain weight, an interpolator pair with its tap's
+   share of current, and each pair of the XOR's upper quad moves one of A's
+   edges. Offsets are the kit's nfet_01v8 and nfet_01v8_lvt threshold
+   mismatch (3.356 and 5.456 mV um over the root of the area, with the
+   kit's size factors, times the root of 2 for a pair). Slopes are the
+   differential slopes at each pair's input from the jitter bench's settled
+   transient at tt and 200 MHz on the extracted core (commit 7a9d8d1), and
+   the tap shares are that run's (56%, 43% and 1.6% on taps 2 to 4).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 38 10 12 12 12 16
+
+      * - Pair
+        - Offset sigma (mV)
+        - Slope at its input (V/ns)
+        - Sensitivity (ps/mV)
+        - Weight
+        - Alternation sigma (% of T)
+      * - d1 (held by the duty loop, moves A)
+        - 1.00
+        - 0.655
+        - 1.53
+        - 1
+        - 0.061
+      * - d2
+        - 1.00
+        - 0.764
+        - 1.31
+        - 1
+        - 0.053
+      * - d3
+        - 1.00
+        - 0.752
+        - 1.33
+        - 0.44
+        - 0.024
+      * - d4 to d6
+        - 1.00
+        - 0.76 to 0.82
+        - 1.22 to 1.32
+        - 0.016 and less
+        - 0.001
+      * - Direct interpolator, taps 2, 3 and 4
+        - 1.00
+        - 0.655
+        - 1.53
+        - 0.56, 0.43, 0.016
+        - 0.034, 0.026, 0.001
+      * - Delayed interpolator, taps 2, 3 and 4
+        - 1.00
+        - 0.752, 0.759, 0.800
+        - 1.33, 1.32, 1.25
+        - 0.56, 0.43, 0.016
+        - 0.030, 0.023, 0.001
+      * - XOR upper quad, each of its two pairs (one A edge each)
+        - 1.00
+        - 0.861
+        - 1.16
+        - 1
+        - 0.023 each
+      * - XOR lower pair (B through the 0.8 of its coupling)
+        - 0.77
+        - 0.513
+        - 1.95
+        - 1
+        - 0.060
+      * - Duty loop ota input pair (moves A and B)
+        - 0.24
+        - not a crossing
+        - 0.133% of duty per mV
+        - 1.41
+        - 0.046
+      * - Sum of the pairs (root of the sum of squares)
+        - all
+        - all
+        - all
+        - all
+        - 0.131
+
+   The ota's row takes its duty per mV from sample 6 of the earlier probe
+   (3.3 mV of sensed error held d1 0.44% from 50%). The 30 samples of the
+   mismatch record at tt give 0.260% of T (schematic, commit 7a9d8d1), so
+   the pairs make about a quarter of the variance. The rest lies outside
+   the pairs, where the probe described above found it: the interpolator's
+   and the chain cell's loads, the XOR followers' current sources, the duty
+   loop's sense dividers and the ota's pfet mirror. This table is an
+   analysis from the kit's mismatch parameters and one settled transient,
+   not a run of each offset.
+
 Limiter second stage not switching at ss and -40 C
    At 200 MHz the first stage reaches only 0.23 V a side at ss_cold, which
    the w = 20, l = 0.15 second stage did not switch fully, so the limiter's
@@ -339,7 +437,12 @@ CI over its two hours on the extracted core
    which held 27 of 5804 fF. The same piece then took 4.1 s, and the whole
    settle run at tt and 200 MHz 98 s. ``delay_low_end`` at ss_cold, 100 C
    and 200 MHz read 89.02 deg on the joined netlist against 89.0 deg before
-   (``signoff sim`` of the delay bench on commit 8fba418).
+   (``signoff sim`` of the delay bench on commit 8fba418). CI on a clean clone
+   of commit 9ae5394 then took 4616 s, 4215 s of it in
+   ``signoff run signoff/damsel.toml``. Its benches ran one after another
+   (func, spur, jitter beside settle, the step benches, then the block
+   benches), so the jitter bench's 13 minutes overlapped only the settle
+   runs.
 
 Jitter estimate
 ---------------

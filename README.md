@@ -18,24 +18,31 @@ The duty loop senses the output of the first chain cell (d1), whose two levels s
 
 ## Results
 
-Every top-level row simulates schematic blocks around the drawn core's C-only extraction, with each transistor's fingers joined (see Drawn core). The figures below come from single-bench `signoff sim` runs of commits 8fba418 and 7a9d8d1 made before the CI run; a row that none of them ran is marked so. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. Rows that miss stand in `signoff/pending` with their reason.
+Every figure below comes from `.ci/run` on a clean clone of commit 9ae5394 (run on this project's 8-core machine with an empty HOME): `signoff run signoff/damsel.toml` for the rows and `signoff run signoff/core.toml` for the drawn core. CI took 4616 s in all, of which `signoff/damsel.toml` took 4215 s and `signoff/core.toml` 377 s; the last verdicts were `SIGNOFF OPEN` for damsel and `SIGNOFF PASS` for core. The clone had no `../shared` beside it, so signoff's lock check read N/A there. Every top-level row simulates schematic blocks around the drawn core's C-only extraction with each transistor's fingers joined (see Drawn core). signoff prints such a row as "met on the schematic", since the blocks outside the core are not drawn; the limiter and xor benches run those blocks' schematics alone. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. Each figure is the worst over the corners, points and samples that its row runs. Rows that miss stand in `signoff/pending` with their reason.
 
-| Row | Limit | Worst figure | Where | Netlist and run | Status |
+| Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| doubles_tt, doubles_corners | 2 cycles per input cycle | 2 on both outputs | every corner crossing, 125 and 200 MHz, 200 and 600 mV | extracted core, `make crossings` on 7a9d8d1 | met at the crossings |
-| fin_spur | at least 26 dBc, 8 mismatch samples | 32.7 dBc | ff_hot, 200 MHz, sample 6 | extracted core, `signoff sim` of spur at ff_hot on 7a9d8d1 | met there; tt and ss_cold not run |
-| f4_spur | at least 26 dBc | 37.4 dBc | tt at -40 C, 200 MHz | extracted core, `signoff sim` of spur at tt on 8fba418 | met there |
-| added_jitter | at most 600 fs | 1457 fs at tt, 1450 fs at ss_cold | CMOS output | extracted core (split on its schematic), `signoff sim` of jitter on 7a9d8d1 | missed, pending |
-| limiter_duty | at most 0.5% | 0.034% | tt, 125 MHz, 45% input | extracted core, `signoff sim` of settle on 8fba418 | met at tt |
-| output_duty | at most 1% | 0.34% | tt, 125 MHz, 45% input | as above | met at tt |
-| duty_loop_overshoot | at most 10% | 9.35% | ss_cold, 200 MHz | extracted core, `signoff sim` of duty_step on 8fba418 | met |
-| delay_loop_overshoot | at most 10% | 11.2% | ff_hot, 200 MHz | extracted core, `signoff sim` of delay_step on 7a9d8d1 | missed, pending |
-| supply_current | at most 16 mA | 15.22 mA | tt | extracted core, `signoff sim` of supply on 7a9d8d1 | met |
+| doubles_tt | 2 cycles per input cycle | 2 on both outputs | tt, whole input range | extracted core | met |
+| doubles_corners | 2 cycles per input cycle | 2 on both outputs | every corner | extracted core | met |
+| fin_spur | at least 26 dBc, 8 mismatch samples | 32.7 dBc | ff_hot, 200 MHz, sample 6 | extracted core | met |
+| f4_spur | at least 26 dBc | 35.2 dBc | ss_cold at 100 C, 200 MHz | extracted core | met |
+| fin_spur_40 (stretch) | at least 40 dBc | 40.2 dBc | tt, 200 MHz | extracted core | met |
+| added_jitter | at most 600 fs | 1457 fs at tt, 1450 fs at ss_cold (estimate from .noise) | tt, CMOS output | extracted core, split on its schematic | missed, pending |
+| limiter_duty | at most 0.5% | 0.315% | ff_hot, 125 MHz, 45% input | extracted core | met |
+| output_duty | at most 1% | 0.443% | ss_cold, 200 MHz, 55% input | extracted core | met |
+| output_duty_05 (stretch) | at most 0.5% | 0.443% | ss_cold, 200 MHz, 55% input | extracted core | met |
+| duty_loop_overshoot | at most 10% | 9.35% | ss_cold, 200 MHz | extracted core | met |
+| delay_loop_overshoot | at most 10% | 11.2% | ff_hot, 200 MHz | extracted core | missed, pending |
+| supply_current | at most 16 mA | 15.22 mA | tt | extracted core | met |
 | model_fin_spur | within 3 dB | not measured |  |  | pending, no model yet |
-| xor_tail_headroom | at least 0.2 V | 0.217 V | ss_cold | XOR schematic, `make crossings` on 7a9d8d1 | met |
-| edge_range | at least 5% | 5.51% | ff_hot at 100 C, 1.62 V, 125 MHz | limiter schematic, `make crossings` on 7a9d8d1 | met |
-| delay_low_end | at most 90 deg | 89.02 deg | ss_cold at 100 C, 200 MHz | extracted core, `signoff sim` of delay on 8fba418 | met |
-| delay_high_end | at least 90 deg | 92.22 deg | ff_hot at -40 C, 125 MHz | extracted core, `signoff sim` of delay on 7a9d8d1 | met |
+| xor_tail_headroom | at least 0.2 V | 0.217 V on the XOR's schematic, 0.231 V on the extracted core | ss_cold | XOR schematic; extracted core in `signoff/core.toml` | met |
+| edge_range | at least 5% | 5.56% | ff_hot at 100 C, 125 MHz | limiter schematic | met |
+| delay_low_end | at most 90 deg | 89.02 deg | ss_cold at 100 C, 200 MHz | extracted core | met |
+| delay_high_end | at least 90 deg | 92.22 deg | ff_hot at -40 C, 125 MHz | extracted core | met |
+| interpolator_monotonic | 0 reversals | 0 | every corner | extracted core | met |
+| lock_slope (own row) | at least 0.7 | 0.74 | ss_cold | extracted core | met |
+
+The thinnest margins are delay_low_end (1.0 deg), delay_high_end (2.2 deg), duty_loop_overshoot (0.65 points), xor_tail_headroom on the XOR's schematic (17 mV) and edge_range (0.56 points).
 
 ## Drawn core
 
@@ -47,7 +54,7 @@ Each block is a stack of rows, with the met3 trunks of its nets in channels at b
 
 `make extract` draws the core, has `signoff extract` write Magic's C-only extraction to `build/extracted/core.spice`, and runs `layout/fingers.py` over it. Magic extracts every finger as a device of its own, 416 transistors against 190 in the schematic, which doubled the cost of every closed-loop run (see the design notes). The script joins the fingers that share all four nets, width and length into one instance with m and the kit's mult parameter set to their count, so each finger keeps its width's model bin and the group keeps the mismatch of all its fingers, and it drops the 577 capacitors under 0.1 fF, which hold 27 of the 5804 fF. `signoff/damsel.toml` simulates that joined netlist (`build/extracted/core.joined.spice`) in every top-level row; `signoff/core.toml` signs off the drawn core on Magic's own extraction.
 
-These figures come from `signoff run signoff/core.toml` in the CI run named under Results. `xor_tail_v` is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
+These figures come from `signoff run signoff/core.toml` in the CI run named under Results (commit 9ae5394). `xor_tail_v` is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
 
 | Check | Result |
 |---|---|
@@ -55,7 +62,7 @@ These figures come from `signoff run signoff/core.toml` in the CI run named unde
 | LVS, Magic and netgen | 175 devices and 24 ports match |
 | Area | 85972 um² (241.0 x 356.7 um) |
 | Wiring capacitance | 5804 fF |
-| xor_tail_headroom (at least 0.2 V) | CORE_TAIL |
+| xor_tail_headroom (at least 0.2 V) | 0.529 V at tt, 0.231 V at ss_cold, 0.853 V at ff_hot |
 | Planted fault (B pair crossed at the XOR) | caught by LVS |
 
 ## Ports
@@ -79,7 +86,7 @@ Run the whole doubler at typical and print its figures (doubling over the input 
 
     make doubler
 
-Run the tests of the measurement code and of the layout scripts:
+Run the tests of the measurement code and of the finger joining:
 
     make test
 
