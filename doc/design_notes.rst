@@ -439,10 +439,10 @@ CI over its two hours on the extracted core
    and 200 MHz read 89.02 deg on the joined netlist against 89.0 deg before
    (``signoff sim`` of the delay bench on commit 8fba418). CI on a clean clone
    of commit 9ae5394 then took 4616 s, 4215 s of it in
-   ``signoff run signoff/damsel.toml``. Its benches ran one after another
-   (func, spur, jitter beside settle, the step benches, then the block
-   benches), so the jitter bench's 13 minutes overlapped only the settle
-   runs.
+   ``signoff run signoff/damsel.toml``. Its run folders, looked at every ten
+   minutes, appeared bench by bench (func, spur, jitter beside settle, the
+   step benches, then the block benches), so the jitter bench's 13 minutes
+   seem to have overlapped only the settle runs.
 
 Jitter estimate
 ---------------
