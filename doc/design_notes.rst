@@ -629,9 +629,11 @@ Transient check
    sinc squared shape of the held samples. The bench scales each source for
    a 3 ps prediction at its own stage, holds ctl1, ctl2 and nbias, and
    compares the crossings of each noisy run with those of a clean run over
-   60 input cycles. It fails when any ratio leaves 0.6 to 1.6. Where the core
-   is extracted, the check runs the core's schematic, on which the estimate
-   splits the core. The run at tt on commit 7a9d8d1 (``signoff sim`` of the
+   60 input cycles. It fails when any ratio leaves 0.6 to 1.6. On the
+   extracted core the check first stopped at its settled run, which asked
+   for the schematic's hierarchical core net names that the flat extraction
+   does not have; where the core is extracted, the check now runs the core's
+   schematic, on which the estimate splits the core. The run at tt on commit 7a9d8d1 (``signoff sim`` of the
    jitter_check bench, 18 minutes of wall time) gave these figures, and with
    120 crossings each RMS carries about 6.5% of statistical error.
 

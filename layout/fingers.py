@@ -1,37 +1,21 @@
-"""Join the drawn fingers of each transistor in the core's extraction, for the simulations.
+"""Join the drawn fingers of each transistor in the core's extraction"""
 
-Magic extracts every finger of a drawn transistor as a device of its own, so the drawn core simulates
-as about 420 transistors where its schematic has about 190, and ngspice spends most of a closed-loop
-run evaluating them. This script reads the C-only extraction that `signoff extract` writes and joins
-the fingers that share all four nets, width and length into one instance with m equal to the finger
-count, which ngspice evaluates once:
-
-    m = mult = N,   ad, as, pd, ps = their sums over the fingers / N
-
-m multiplies the current and charge of one finger exactly, so the finger's width keeps its own bin of
-the kit's models (a wider single device would fall into another bin). mult is the kit's own parameter
-that divides each finger's mismatch sigma by sqrt(N), which is the spread of N fingers drawn
-independently. Fingers of other widths, resistors and MIM capacitors are left as they were.
-
-Coupling and ground capacitors under 0.1 fF are dropped, as Magic's own `ext2spice cthresh` would;
-the script prints the count and the share of the extracted capacitance that they held.
-
-    python3 layout/fingers.py build/extracted/core.spice build/extracted/core.joined.spice
-
-The output is a generated file, written with a header that names this script.
-"""
 import sys
 from collections import OrderedDict
 
-# Capacitors below this are dropped (F)
+# Magic extracts every finger as a device of its own, so the drawn core simulated as about 420
+# transistors against 190 in its schematic. Fingers that share all four nets, width and length become
+# one instance with m = mult = N and the mean of their ad, as, pd and ps: m multiplies one finger's
+# current and charge exactly, so the finger keeps its own bin of the kit's models, and mult is the kit's
+# parameter that divides the mismatch sigma by sqrt(N), the spread of N fingers drawn apart. Resistors
+# and MIM capacitors stay as they were.
+#
+#     python3 layout/fingers.py build/extracted/core.spice build/extracted/core.joined.spice
+
+# Capacitors below this are dropped, as Magic's own ext2spice cthresh would (F)
 CTHRESH = 0.1e-15
 # Geometry that the fingers of a group add up
 GEOMETRY = ("ad", "pd", "as", "ps")
-
-
-def number(text):
-    """A SPICE number as Magic writes it (plain or with an exponent)."""
-    return float(text)
 
 
 def join(lines):
@@ -39,7 +23,7 @@ def join(lines):
     out = []
     groups = OrderedDict()
     body = None
-    fingers = joined = dropped = 0
+    fingers = dropped = 0
     total_c = dropped_c = 0.0
     for line in lines:
         words = line.split()
@@ -78,17 +62,16 @@ def join(lines):
         if words and words[0][0] in "Cc":
             if len(words) != 4:
                 raise SystemExit(f"fingers: unparsed capacitor line: {line}")
-            value = number(words[3])
+            value = float(words[3])
             total_c += value
             if value < CTHRESH:
                 dropped += 1
                 dropped_c += value
                 continue
         body.append(line)
-    joined = sum(1 for line in out if line.startswith("XJ"))
     summary = {
         "fingers": fingers,
-        "devices": joined,
+        "devices": sum(1 for line in out if line.startswith("XJ")),
         "dropped": dropped,
         "dropped_fF": dropped_c * 1e15,
         "total_fF": total_c * 1e15,
@@ -102,7 +85,7 @@ def device(key, group):
     count = len(group)
     words = [f"XJ{name[1:]}"] + nets + [key[3]]
     for field in GEOMETRY:
-        mean = sum(number(p[field]) for _, _, p in group) / count
+        mean = sum(float(p[field]) for _, _, p in group) / count
         words.append(f"{field}={mean:.6g}")
     words.append(f"w={params['w']}")
     words.append(f"l={params['l']}")

@@ -61,14 +61,14 @@ REACH = {"input": 5e-5}
 # The limiter is two stages, each at its own output: stage 1 (limiter1) is slowed by its load capacitors
 # and stays linear through its crossing, while stage 2 switches fully, so stage 1's noise taken at the
 # limiter's output would be divided by a slope that stage 2's switching has cut short.
-RUNS = [("limiter1", LIMITER1, "input"), ("limiter", LIMITER, "first"), ("d1", TAPS[1], "lim")]
+RUNS = [("limiter1", LIMITER1, "input"), ("limiter2", LIMITER, "first"), ("d1", TAPS[1], "lim")]
 RUNS += [(f"d{k}", TAPS[k], f"t{k - 1}") for k in range(2, 7)]
 RUNS += [("direct", A, "lim"), ("delayed", B, None), ("xor_a", X, "a"), ("xor_b", X, "b"), ("outbuf_cml", CML, "x")]
 RUNS += [(f"outbuf_{gate}", gate_net(gate), "x" if index == 0 else list(GATES)[index - 1])
          for index, gate in enumerate(GATES)]
 OWNERS = {"xor_a": ["xor"], "xor_b": ["xor"], "delayed": ["delayed", "delayed_weights"]}
-DIRECT_PATH = ["limiter1", "limiter", "direct", "xor_a"]
-DELAYED_PATH = ["limiter1", "limiter", "d1", "d2", "d3", "d4", "d5", "d6", "delayed", "xor_b"]
+DIRECT_PATH = ["limiter1", "limiter2", "direct", "xor_a"]
+DELAYED_PATH = ["limiter1", "limiter2", "d1", "d2", "d3", "d4", "d5", "d6", "delayed", "xor_b"]
 OUTPUTS = {"cml": ["outbuf_cml"], "cmos": [f"outbuf_{gate}" for gate in GATES]}
 CORE_RUNS = [name for name, _, _ in RUNS if name in ("direct", "delayed", "xor_a", "xor_b") or name.startswith("outbuf")]
 
@@ -513,7 +513,7 @@ def limiter_groups(root):
     if not first or not second:
         raise MeasureError("the limiter's devices do not split into two stages")
     return {"limiter1": tuple(f"xlimiter.{name}." for name in first),
-            "limiter": tuple(f"xlimiter.{name}." for name in second)}
+            "limiter2": tuple(f"xlimiter.{name}." for name in second)}
 
 
 def core_groups(root):
@@ -817,7 +817,7 @@ def run_terms(spectra, slopes, groups, shaping, loads):
             if count == 0:
                 raise MeasureError(f"run {name}: no device matches group {group}")
             shape = np.ones_like(frequency)
-            if name in ("limiter1", "limiter"):
+            if name in ("limiter1", "limiter2"):
                 shape = shaping["duty"]
             elif group in ("delayed_weights", "ladder"):
                 shape = shaping["delay"]

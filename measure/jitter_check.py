@@ -156,7 +156,7 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     session = jitter.open_session(sessions, jitter.deck_front(root, header, netlist, 1) + stage_lines + lines
                                   + [".end", ""], folder, "check_noise")
     # the limiter's second stage too, for the first stage's source taken at the limiter's output
-    runs = sorted({run for _, run, _, _ in sources.values()} | {"limiter"}, key=[name for name, _, _ in jitter.RUNS].index)
+    runs = sorted({run for _, run, _, _ in sources.values()} | {"limiter2"}, key=[name for name, _, _ in jitter.RUNS].index)
     spectra, _ = jitter.stage_runs(jitter.Stages(session, folder, "check_noise"), state, vdd, runs, shares)
     jitter.close_session(sessions, session)
     predicted = {}
@@ -167,11 +167,11 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
             raise MeasureError(f"no noise from rcheck_{name}")
         predicted[name] = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD))) / state["slopes"][run]
     # the same source as a reading at the limiter's output, with stage 2 at its crossing
-    frequency, totals = spectra["limiter"]
+    frequency, totals = spectra["limiter2"]
     density = totals.get("rcheck_first")
     if density is None:
         raise MeasureError("no noise from rcheck_first at the limiter's output")
-    at_output = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD))) / state["slopes"]["limiter"]
+    at_output = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD))) / state["slopes"]["limiter2"]
 
     # scale each source to a few picoseconds at its stage, then run the transients
     gains = {name: GAIN * TARGET / value for name, value in predicted.items()}

@@ -244,10 +244,10 @@ def test_every_device_is_claimed_once():
 
 def test_limiter_splits_into_its_two_stages():
     groups = jitter.limiter_groups(".")
-    assert "xlimiter.xout1." in groups["limiter"] and "xlimiter.xtail3." in groups["limiter"]
-    assert "xlimiter.xrload2p." in groups["limiter"]
+    assert "xlimiter.xout1." in groups["limiter2"] and "xlimiter.xtail3." in groups["limiter2"]
+    assert "xlimiter.xrload2p." in groups["limiter2"]
     assert "xlimiter.xin1." in groups["limiter1"] and "xlimiter.xrgate." in groups["limiter1"]
-    assert "xlimiter.xtrim1." in groups["limiter1"] and not set(groups["limiter"]) & set(groups["limiter1"])
+    assert "xlimiter.xtrim1." in groups["limiter1"] and not set(groups["limiter2"]) & set(groups["limiter1"])
 
 
 def test_groups_cover_the_runs():
@@ -470,11 +470,11 @@ def test_run_terms_divide_own_noise_by_the_slope():
     assert {device for device, _ in largest["d2"]} == {"xd2.xpairp", "xd2.xpairn"}
     # both limiter stages sit inside the duty loop, so a zero sensitivity removes them and ref1's replica
     spectra = {"limiter1": flat_spectra(["xdut.xlimiter.xin1.m", "xdut.xduty.xreplicatail.m"]),
-               "limiter": flat_spectra(["xdut.xlimiter.xout1.m"])}
-    stages = {"limiter1": ("xlimiter.xin1.",), "limiter": ("xlimiter.xout1.",)}
-    terms, _ = jitter.run_terms(spectra, {"limiter1": 1e9, "limiter": 1e9}, {**groups, **stages}, shaping, loads)
+               "limiter2": flat_spectra(["xdut.xlimiter.xout1.m"])}
+    stages = {"limiter1": ("xlimiter.xin1.",), "limiter2": ("xlimiter.xout1.",)}
+    terms, _ = jitter.run_terms(spectra, {"limiter1": 1e9, "limiter2": 1e9}, {**groups, **stages}, shaping, loads)
     assert terms["limiter1"]["limiter1"] == 0.0 and terms["limiter1"]["duty_loop"] == 0.0
-    assert terms["limiter"] == {"limiter": 0.0}
+    assert terms["limiter2"] == {"limiter2": 0.0}
 
 
 def test_run_terms_fail_on_a_group_that_matches_nothing():
@@ -526,7 +526,7 @@ def test_settled_state_reads_slopes_and_levels():
     state = jitter.settled_state(time, wave, 1.8, 4 * period, 8 * period)
     slopes = state["slopes"]
     assert slopes["limiter1"] == pytest.approx(0.2 * omega, rel=1e-3)
-    assert slopes["limiter"] == pytest.approx(0.6 * omega, rel=1e-3)
+    assert slopes["limiter2"] == pytest.approx(0.6 * omega, rel=1e-3)
     assert slopes["d3"] == pytest.approx(0.5 * omega, rel=1e-3)
     assert slopes["direct"] == pytest.approx(0.25 * omega, rel=1e-3)
     assert slopes["delayed"] == pytest.approx(0.3 * omega, rel=1e-3)

@@ -172,7 +172,7 @@ The four thresholds restart at their operating-point values, which are their set
 
 The limit on the settling step was chosen by its effect on where settling ends. Against a 50 ps limit, a 200 ps limit moved ctl2 at the end of settling by 22 mV at tt, more than the lead-in can take back, so it was not used. A 100 ps limit moved it by 3.7 mV. At the end of the lead-in ctl2 lay within 0.3 mV of its settled value at tt, and at ff_hot it came back from 9 mV away within 150 ns.
 
-Each restarted bench was compared with a continuous run of its old deck with the window or the step moved late enough for ctl2 to settle, at 200 MHz, from `signoff sim` runs of the decks of commit fce46a2:
+Each restarted bench was compared with a continuous run of its old deck with the window or the step moved late enough for ctl2 to settle, at 200 MHz, from `signoff sim` runs of the decks of commit fce46a2, on the schematic core:
 
 | Figure | Corner | Continuous run | Restarted run | Old bench, 1 us from enable |
 |---|---|---|---|---|
