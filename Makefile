@@ -3,13 +3,25 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test layout extract layout-image doubler signoff startup jitter-check crossings mismatch clean
+.PHONY: setup test model layout extract layout-image doubler signoff startup jitter-check crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
-test: setup
+test: setup model
 	$(PYTHON) -m pytest -q tests
+
+# Build the real-number model of the whole doubler with Verilator
+VERILATOR ?= verilator
+MODEL_SOURCES := $(addprefix model/,damsel_pkg.sv limiter.sv path.sv xor_gate.sv output_buffer.sv \
+  feedback_loop.sv spectrum.sv damsel_model.sv)
+
+model: build/model/damsel_model
+
+build/model/damsel_model: $(MODEL_SOURCES) model/main.cpp
+	mkdir -p build/model/obj
+	$(VERILATOR) --cc --exe --build -j 2 -O3 -CFLAGS -O2 -Wall -Wno-PINCONNECTEMPTY --top-module damsel_model \
+	  --Mdir build/model/obj -o ../damsel_model $(MODEL_SOURCES) model/main.cpp
 
 # Draw the core from its netlists
 PYTHON_EXE ?= python3
