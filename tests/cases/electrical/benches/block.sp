@@ -1,0 +1,3 @@
+Block test deck
+Xblock in out block w=2
+.end

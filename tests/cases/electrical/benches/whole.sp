@@ -1,0 +1,4 @@
+Whole circuit test deck
+.include $ROOT/spice/top.spice
+Xdut in out top
+.end
