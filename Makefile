@@ -3,10 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test layout extract layout-image doubler signoff startup jitter-check crossings mismatch clean
+.PHONY: setup test layout extract layout-image doubler signoff startup jitter-check crossings mismatch datasheet clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -54,6 +54,21 @@ crossings: setup extract
 # Draw the spur bench's f_in spur over 30 samples of another seed than CI's
 mismatch: setup
 	bash tests/mismatch.sh
+
+# Datasheet table and curves from a signoff run, the model sweep and a run of the enable bench
+RUN_FOLDER ?= build/signoff/damsel
+SWEEP ?= build/sweep
+ENABLE_RUN = signoff sim of commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches signoff layout || echo ' with uncommitted changes')
+datasheet: setup
+	@test -n "$(RUN_NAME)" || { echo 'datasheet: name the run, for example make datasheet RUN_NAME="CI of commit 1234abc"'; exit 1; }
+	@for file in build/extracted/core.joined.spice build/layout/core.gds; do \
+	  test -f $$file || { echo "datasheet: $$file is missing: run make extract"; exit 1; }; \
+	done
+	$(PYTHON) doc/curves.py --check --folder $(RUN_FOLDER) --sweep $(SWEEP)
+	$(PYTHON) doc/electrical.py --run "$(RUN_NAME)" --folder $(RUN_FOLDER) --out doc/electrical.rst
+	signoff sim signoff/damsel.toml enable --corner tt -j 1 --out build/datasheet/enable
+	$(PYTHON) doc/curves.py --folder $(RUN_FOLDER) --run "$(RUN_NAME)" --sweep $(SWEEP) \
+	  --enable build/datasheet/enable --enable-run "$(ENABLE_RUN)" --out doc
 
 clean:
 	rm -rf build
