@@ -398,8 +398,8 @@ def jitter(folder, out, run_name):
     return ("jitter_tt.png",
             f"Jitter terms at tt with a 400 mV sine at 200 MHz, each from .noise with its stage at its own "
             f"crossing over the slope there, since ngspice has no periodic noise analysis. A suffix names a "
-            f"shared block's share at that stage, and node terms are the noise at ctl1, ctl2 and nbias through "
-            f"the loops. Each chain cell's bar is before its weight, so the added jitter of {added:g} fs is the "
+            f"shared block's share at that stage, and the node terms are the noise at ctl1, ctl2 and nbias after "
+            f"the loops' correction. Each chain cell's bar is before its weight, so the added jitter of {added:g} fs is the "
             f"RMS over both paths' edges and not the sum of the bars. The dashed line is the 600 fs limit. "
             f"Jitter bench of the {run_name}, extracted core with its parts split on the core's schematic, drawn "
             f"by {GENERATOR}.")
