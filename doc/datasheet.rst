@@ -301,8 +301,9 @@ Devices and loads
    interpolator pairs are therefore 60 by 0.45 um, for about 1 mV of offset
    (sigma), because every mV moves an edge by more than a picosecond and the
    f_in spur budget is shared among about ten such stages. The loads are
-   res_high_po, which spreads by about 14% over the corners and rises with temperature, so
-   the slowest chain cell is at ss and 100 C and the fastest at ff and -40 C.
+   res_high_po, which spreads by about 14% over the corners and rises with
+   temperature. The slowest chain cell is therefore at ss and 100 C and the
+   fastest at ff and -40 C.
    A MIM capacitor makes about 60% of each chain node's capacitance, which
    narrows that spread, and the rows on the delay's range run at both
    temperature ends of every corner. The chain cells' loads are drawn large
@@ -343,8 +344,8 @@ Delay from a chain and a five-input interpolator
    At 125 to 200 MHz a quarter period is 1.25 to 2.0 ns, several times a CML
    gate's delay. The delay therefore comes from a chain of six cells of
    about 440 ps each (441 ps at tt in the delay bench of the CI run of commit
-   9ae5394, schematic cells). The interpolator works from 2d to 6d above the dummy
-   and has one input pair for each of taps 2 to 6. A ladder of four steering
+   9ae5394, schematic cells). The interpolator works from 2d to 6d above
+   the dummy and has one input pair for each of taps 2 to 6. A ladder of four steering
    pairs at 11, 13, 15 and 17 of 27 units of vdd hands the tail current from
    one tap to the next as ctl2 rises, so only adjacent taps, d apart, share
    it. Blending taps 2 and 6 alone would cross on the slow tail of the first
@@ -368,10 +369,11 @@ Integrators
 
 Sense points
    Because the limiter's own output levels shift with the trim, equal
-   averages there do not mean a 50% crossing duty. The duty loop senses the first
-   chain cell instead, whose levels stay symmetric (see Limiter duty held at
-   48.9% instead of 50% and Sensing the duty at the limiter in the design
-   notes). The delay loop senses out_cmos through a divider of equal 7 kohm
+   averages there do not mean a 50% crossing duty. The duty loop senses the
+   first chain cell instead, whose levels stay symmetric. The design notes
+   record both attempts to sense the limiter itself, under Whole doubler
+   ("Limiter duty held at 48.9% instead of 50%" and "Sensing the duty at the
+   limiter"). The delay loop senses out_cmos through a divider of equal 7 kohm
    res_high_po units against a divider of vdd. The CMOS output swings from
    rail to rail, so its average is its duty times vdd, and the converter's
    own duty distortion lies inside the loop.
@@ -379,7 +381,7 @@ Sense points
 Results against the InP doubler
    The InP doubler measured more than 30 dBc of f_in and 3 f_in rejection
    and more than 18 dBc of 4 f_in rejection within its delay tuning range
-   (Section IV). DAMSEL's figures are simulations, not measurements: in the
+   (Section IV). DAMSEL's figures are simulations, not measurements. In the
    CI run of commit 9ae5394 the worst f_in spur was 32.7 dBc over eight
    mismatch samples at every corner and the worst 4 f_in spur 35.2 dBc, both
    on the extracted core. The InP paper found that its loops add no
