@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test model layout extract layout-image doubler signoff startup jitter-check crossings mismatch datasheet clean
+.PHONY: setup test model layout extract layout-image doubler signoff startup jitter-check crossings mismatch sweep datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
@@ -81,6 +81,19 @@ datasheet: setup
 	signoff sim signoff/damsel.toml enable --corner tt -j 1 --out build/datasheet/enable
 	$(PYTHON) doc/curves.py --folder $(RUN_FOLDER) --run "$(RUN_NAME)" --sweep $(SWEEP) \
 	  --enable build/datasheet/enable --enable-run "$(ENABLE_RUN)" --out doc
+
+# Sweep the model over the band and a mismatch population at each corner
+# Eight transistor samples of the model's block runs give each offset's sigma.
+SWEEP_SAMPLES ?= 8
+sweep: setup extract model
+	mkdir -p build/sweep build/records
+	@for corner in tt ss_cold ff_hot; do \
+	  echo "model block runs at $$corner, $(SWEEP_SAMPLES) samples"; \
+	  signoff sim signoff/damsel.toml model_blocks --corner $$corner --samples $(SWEEP_SAMPLES) \
+	    --out build/sweep/blocks_$$corner > build/sweep/blocks_$$corner.log 2>&1 || \
+	    { tail -20 build/sweep/blocks_$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) -m measure.sweep
 
 clean:
 	rm -rf build

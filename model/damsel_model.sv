@@ -32,11 +32,15 @@ module damsel_model
   input  real  xor_a_fall,
   input  real  xor_b_rise,
   input  real  xor_b_fall,
-  input  real  cml_rise,
-  input  real  cml_fall,
+  input  real  cml_a_rise,
+  input  real  cml_a_fall,
+  input  real  cml_b_rise,
+  input  real  cml_b_fall,
   input  logic cml_inverts,
-  input  real  cmos_rise,
-  input  real  cmos_fall,
+  input  real  cmos_a_rise,
+  input  real  cmos_a_fall,
+  input  real  cmos_b_rise,
+  input  real  cmos_b_fall,
   input  logic cmos_inverts,
 
   // Duty loop
@@ -171,8 +175,7 @@ module damsel_model
   output_buffer cml_output (
     .x_time     (x_time),
     .x_rising   (x_rising),
-    .rise_delay (cml_rise),
-    .fall_delay (cml_fall),
+    .delay      ('{cml_a_rise, cml_a_fall, cml_b_rise, cml_b_fall}),
     .inverts    (cml_inverts),
     .out_time   (cml_time),
     .out_rising (cml_rising)
@@ -181,8 +184,7 @@ module damsel_model
   output_buffer cmos_output (
     .x_time     (x_time),
     .x_rising   (x_rising),
-    .rise_delay (cmos_rise),
-    .fall_delay (cmos_fall),
+    .delay      ('{cmos_a_rise, cmos_a_fall, cmos_b_rise, cmos_b_fall}),
     .inverts    (cmos_inverts),
     .out_time   (cmos_time),
     .out_rising (cmos_rising)

@@ -35,11 +35,15 @@ SYMMETRIC = {
     "xor_a_fall": 80e-12,
     "xor_b_rise": 80e-12,
     "xor_b_fall": 80e-12,
-    "cml_rise": 70e-12,
-    "cml_fall": 70e-12,
+    "cml_a_rise": 70e-12,
+    "cml_a_fall": 70e-12,
+    "cml_b_rise": 70e-12,
+    "cml_b_fall": 70e-12,
     "cml_inverts": 0,
-    "cmos_rise": 200e-12,
-    "cmos_fall": 200e-12,
+    "cmos_a_rise": 200e-12,
+    "cmos_a_fall": 200e-12,
+    "cmos_b_rise": 200e-12,
+    "cmos_b_fall": 200e-12,
     "cmos_inverts": 0,
     "duty_gain": -2 * math.pi * 1e6 * 9e-12 / DUTY_SLOPE,
     "duty_target": 0.5,
@@ -150,7 +154,8 @@ def test_limiter_duty_error(model, tmp_path, error):
 def test_fin_spur_takes_worse_output(model, tmp_path):
     # Widen only the CML output's pulses, which lowers its carrier and leaves the loops alone
     widen = 400e-12
-    changes = {"cml_rise": 70e-12, "cml_fall": 70e-12 + widen}
+    changes = {"cml_a_rise": 70e-12, "cml_a_fall": 70e-12, "cml_b_rise": 70e-12 + widen,
+               "cml_b_fall": 70e-12 + widen}
     (result,) = run(model, record_text(changes, alternation=10e-12), tmp_path)
     width = 0.25 - 10e-12 / PERIOD
     cmos = pulse_train_dbc([(0.0, width), (0.5, 0.5 - width)])

@@ -8,7 +8,7 @@ The model is a real-number SystemVerilog description of the whole doubler, stepp
 | sense cell | Limiter edges plus sense_rise or sense_fall. The duty loop senses this cell |
 | direct and delayed paths | Limiter edges plus the path table's delays at ctl2, interpolated linearly and held flat outside the table |
 | xor | X toggles at every A and B edge, each toggle delayed by the offset of the edge that makes it. The toggles are sorted by phase, so either input may lead |
-| output buffer | X edges plus cml_rise or cml_fall (cmos_rise or cmos_fall) by X's direction. With cml_inverts or cmos_inverts set, that output is low while X is high |
+| output buffer | X edges plus the delay that belongs to the input edge that made each toggle, cml_a_rise, cml_a_fall, cml_b_rise or cml_b_fall (cmos_a_rise to cmos_b_fall), since the XOR's toggles from each input edge differ in shape. With cml_inverts or cmos_inverts set, that output is low while X is high |
 | loops | Two one-pole filters, started at the first cycle's duty, an ota current I = limit tanh(gain (s2 - target) / limit), and ctl += I T / C, clamped. The delay loop senses the CMOS output |
 
 ## Running it
@@ -28,7 +28,7 @@ A parameter file holds one or more records, each ending at a line `end`. The las
 | sense_rise, sense_fall | Sense cell delays |
 | path | ctl2, direct_rise, direct_fall, delayed_rise, delayed_fall. Give 2 to 16 lines with ctl2 strictly increasing |
 | xor_a_rise, xor_a_fall, xor_b_rise, xor_b_fall | XOR delay after each input edge |
-| cml_rise, cml_fall, cml_inverts, cmos_rise, cmos_fall, cmos_inverts | Output buffer delays after an X rise or fall, and whether each output inverts (0 or 1) |
+| cml_a_rise, cml_a_fall, cml_b_rise, cml_b_fall, cml_inverts, and the same for cmos | Output buffer delays after the X toggle that each input edge made, and whether each output inverts (0 or 1) |
 | duty_gain, duty_target, duty_current_limit, duty_capacitance, duty_pole1, duty_pole2 | Duty loop. The gain is signed, in A per unit of duty |
 | ctl1_start, ctl1_min, ctl1_max | ctl1 at the start and its clamps |
 | delay_gain, delay_target, delay_current_limit, delay_capacitance, delay_pole1, delay_pole2 | Delay loop |
