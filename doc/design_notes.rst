@@ -700,3 +700,53 @@ Transient check
    reaches B with a weight of about 0.67 of its own jitter, against a current
    share of 0.58, because the other tap is nearly settled when B crosses.
    Treat the chain's figure as about 15% low at that cell.
+
+Behavioural model
+-----------------
+
+The model bench (``measure/model.py``) runs the whole netlist with ctl1 and
+ctl2 held by the bench, so that every block carries the spur run's own
+mismatch draws, and takes each block's edges from its own input and output
+nets. The figures below come from ``signoff sim`` of the model bench at each
+corner on two samples, on commit 168397a and the edits after it, on the
+extracted core.
+
+XOR toggles matched to the wrong output edge
+   The CMOS output lags the XOR by about 600 ps, more than the XOR's low
+   interval at some ctl2 points, so the first output edge after a toggle
+   belonged to the toggle before. Each output's edges are now matched by
+   direction, and of the two polarities the one with the shorter delays is
+   kept.
+
+Path delays off by 200 ps after a ctl2 step
+   The first path table stepped ctl2 in one transient, 4 ns per point. A step
+   of ctl2 kicks the steering thresholds through the pairs' gates, and the
+   kick dies in about 0.1 us, so the delayed path read 1555 ps where a
+   settled point read 1758 ps. Each point now starts from its own operating
+   point.
+
+Lock search thrown by a saturated ota
+   Far from lock the ota's current saturates near 14 uA, and a secant through
+   two saturated currents put ctl2 at -87 V. The search now aims at the duty
+   where the ota's current was last known to be zero, using the duty's own
+   slope, and takes the current's zero only where neither point saturates.
+
+Duty target 0.12% high from the ota's recovery
+   With the transient currents, the model's falling edges lay 5 to 6 ps late
+   against the closed-loop run at tt. The ota's current was still recovering
+   from the operating point after 0.15 us, by a few tenths of a uA, which is
+   about 0.1% of duty at the duty loop's gain of 79 uA per unit of duty. The
+   sense paths are linear averagers, so the bench now holds each point's
+   sensed averages on t1p, t1n and out_cmos in an operating point and reads
+   each ota's settled current there. The model's error at tt fell from 1.7
+   and 14.6 dB to 0.5 and 1.0 dB.
+
+CML spur 1 to 6 dB above its crossings
+   In every spur run of the CI run of commit 9ae5394, the CML output's f_in
+   spur taken from its waveform was 1 to 6 dB worse than the spur of a
+   rectangular wave through its own crossings, while the CMOS output agreed
+   within 2 dB. The CML pulses made by A's rising and falling edges differ in
+   height, not only in timing. The model's output delays are now equivalent
+   edges: the A-made and B-made edges are moved apart until a rectangular wave
+   has the waveform's own ratio of f_in to 2 f_in content, which moved the CML
+   edges by about 2 ps and the CMOS edges by under 1 ps at tt.

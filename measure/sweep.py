@@ -58,7 +58,8 @@ def population(samples, vdd):
     for params in samples:
         table = params["path"]
         rows = [table[np.argmin(abs(table[:, 0] - ctl2))] for ctl2 in grid]
-        if any(abs(row[0] - ctl2) > 5e-4 for row, ctl2 in zip(rows, grid)):
+        # a fine point within 1 mV stands in for the common point that it displaced
+        if any(abs(row[0] - ctl2) > 1.5e-3 for row, ctl2 in zip(rows, grid)):
             raise MeasureError("a sample's path table lacks the common ctl2 points")
         tables.append(np.array(rows))
     tables = np.array(tables)

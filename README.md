@@ -80,19 +80,19 @@ With en low every tail is off, both loops are preset (ctl1 to ref1, ctl2 to the 
 
 ## Running it
 
-You need `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, KLayout's Python module in `$PYTHON_EXE` and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+You need `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, Verilator 5, KLayout's Python module in `$PYTHON_EXE` and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Run the whole doubler at typical and print its figures (doubling over the input range, then the spurs):
 
     make doubler
 
-Run the tests of the measurement code and of the finger joining:
+Run the tests of the measurement code, the model, the finger joining and the datasheet's generators:
 
     make test
 
-Both commands install their Python packages (numpy, pytest) first, and `make doubler` draws and extracts the core first. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests and `make extract`.
+Both commands install their Python packages (numpy, pytest, matplotlib) first; `make doubler` draws and extracts the core first, and `make test` builds the model with Verilator (`make model`). `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests and `make extract`.
 
-Four longer runs stay out of CI and write their records, failures too, under `build/records/`:
+Five longer runs stay out of CI and write their records, failures too, under `build/records/`:
 
 | Command | What it runs | Record |
 |---|---|---|
@@ -100,8 +100,11 @@ Four longer runs stay out of CI and write their records, failures too, under `bu
 | `make crossings` | The limiter, delay and xor benches and the doubling bench once at each corner crossing | `crossings.txt` |
 | `make mismatch` | The spur bench at tt and ss_cold, 200 MHz, over 30 mismatch samples of seed 1 on the schematic, and the 3 sigma f_in spur | `mismatch.txt` |
 | `make jitter-check` | The jitter estimate against transients that carry seeded noise, at tt | `jitter_check.txt` |
+| `make sweep` | The model's block runs on 8 samples at each corner, then the model over 16 frequencies and 1000 mismatch samples at each corner | `sweep.txt`, and `build/sweep/CORNER.csv` |
 
-`signoff run` skips a bench that no row uses, so the `startup` and `jitter_check` benches run only under their make targets. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
+`make datasheet RUN_NAME="..."` redraws the datasheet's curves and table from a whole `signoff run` of `signoff/damsel.toml`, the sweep and one run of the enable bench (see the datasheet, `doc/datasheet.rst`).
+
+`signoff run` skips a bench that no row uses, so the `startup`, `jitter_check`, `model_blocks` and `enable` benches run only under their make targets. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
 
 `make mismatch` draws with `signoff sim --seed 1`, which gives samples 10001 onwards, while CI's rows use samples 1 to 8. Run `make mismatch SAMPLES=2` to try the target quickly, and `JOBS=N` sets the runs at once for each corner (4). The spectrum gives the size of each sample's f_in spur but not its sign, so the record turns each figure into the pulse alternation that would give it on ideal edges, takes the RMS of that alternation over the samples as its sigma with the mean taken as zero, and states the spur at 3 sigma. It also lists the mean and sigma of the figures in dB.
 
@@ -193,8 +196,9 @@ The f_in and 4 f_in figures that the rows read agree within 0.7 dB. The CMOS f_i
 |---|---|
 | spice/ | One block a file, hand-written SPICE subcircuits |
 | benches/ | ngspice decks and the shared harness |
-| measure/ | Waveform measurements and the jitter estimate |
+| measure/ | Waveform measurements, the jitter estimate, the model bench and the model sweep |
+| model/ | The real-number SystemVerilog model of the doubler and its Verilator runner |
 | signoff/ | The configurations, the locked limits and the pending list |
 | layout/ | The core's layout script, its picture, and the finger joining of its extraction |
-| tests/ | Tests of `measure/` and `layout/fingers.py`, the start-up, crossing and mismatch runs, and the planted faults |
-| doc/ | Design review and design notes |
+| tests/ | Tests of `measure/`, the model, `layout/fingers.py` and the datasheet's generators, the start-up, crossing and mismatch runs, and the planted faults |
+| doc/ | The datasheet with its table and curve generators and curves, the design review and the design notes |
