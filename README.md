@@ -18,7 +18,7 @@ The duty loop senses the output of the first chain cell (d1), whose two levels s
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 9ae5394 (run on this project's 8-core machine with an empty HOME): `signoff run signoff/damsel.toml` for the rows and `signoff run signoff/core.toml` for the drawn core. CI took 4616 s in all, of which `signoff/damsel.toml` took 4215 s and `signoff/core.toml` 377 s; the last verdicts were `SIGNOFF OPEN` for damsel and `SIGNOFF PASS` for core. The clone had no `../shared` beside it, so signoff's lock check read N/A there. Every top-level row simulates schematic blocks around the drawn core's C-only extraction with each transistor's fingers joined (see Drawn core). signoff prints such a row as "met on the schematic", since the blocks outside the core are not drawn; the limiter and xor benches run those blocks' schematics alone. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. Each figure is the worst over the corners, points and samples that its row runs. Rows that miss stand in `signoff/pending` with their reason.
+Every figure below comes from `signoff run signoff/damsel.toml --release` on a clean clone of commit ba3fcad beside `../shared` (run on this project's 8-core machine with an empty HOME), which took 4101 s with the core's extraction and the model's build. Its verdict was `SIGNOFF FAIL`: lock passed, the planted faults passed (both caught, 544 s), and spec failed on the two rows that stay open, added_jitter and delay_loop_overshoot, because a release allows no open item. The project cannot mark those two rows out of reach, since that key belongs to the locked rows. Every figure of the rows that the CI run of commit 9ae5394 also ran was the same there to the printed digit; model_fin_spur is new. The drawn core's figures come from `signoff run signoff/core.toml` in that CI run (see Drawn core). Every top-level row simulates schematic blocks around the drawn core's C-only extraction with each transistor's fingers joined. signoff prints such a row as "met on the schematic", since the blocks outside the core are not drawn; the limiter and xor benches run those blocks' schematics alone. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The model row compares the behavioural model with the extracted core on the same sample. Each figure is the worst over the corners, points and samples that its row runs. Rows that miss stand in `signoff/pending` with their reason. The datasheet, `doc/datasheet.rst`, gives each row's least, typical and greatest figure.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit 9ae5394 (run 
 | duty_loop_overshoot | at most 10% | 9.35% | ss_cold, 200 MHz | extracted core | met |
 | delay_loop_overshoot | at most 10% | 11.2% | ff_hot, 200 MHz | extracted core | missed, pending |
 | supply_current | at most 16 mA | 15.22 mA | tt | extracted core | met |
-| model_fin_spur | within 3 dB | not measured |  |  | pending, no model yet |
+| model_fin_spur | within 3 dB, 2 samples at tt | 1.38 dB (model 39.65 dBc, transistors 41.03 dBc) | tt, sample 2 | model against extracted core | met |
 | xor_tail_headroom | at least 0.2 V | 0.217 V on the XOR's schematic, 0.231 V on the extracted core | ss_cold | XOR schematic; extracted core in `signoff/core.toml` | met |
 | edge_range | at least 5% | 5.56% | ff_hot at 100 C, 125 MHz | limiter schematic | met |
 | delay_low_end | at most 90 deg | 89.02 deg | ss_cold at 100 C, 200 MHz | extracted core | met |
@@ -54,7 +54,7 @@ Each block is a stack of rows, with the met3 trunks of its nets in channels at b
 
 `make extract` draws the core, has `signoff extract` write Magic's C-only extraction to `build/extracted/core.spice`, and runs `layout/fingers.py` over it. Magic extracts every finger as a device of its own, 416 transistors against 190 in the schematic, which doubled the cost of every closed-loop run (see the design notes). The script joins the fingers that share all four nets, width and length into one instance with m and the kit's mult parameter set to their count, so each finger keeps its width's model bin and the group keeps the mismatch of all its fingers, and it drops the 577 capacitors under 0.1 fF, which hold 27 of the 5804 fF. `signoff/damsel.toml` simulates that joined netlist (`build/extracted/core.joined.spice`) in every top-level row; `signoff/core.toml` signs off the drawn core on Magic's own extraction.
 
-These figures come from `signoff run signoff/core.toml` in the CI run named under Results (commit 9ae5394). `xor_tail_v` is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
+These figures come from `signoff run signoff/core.toml` in the CI run of commit 9ae5394 (`.ci/run` on a clean clone with an empty HOME; core took 377 s there). `xor_tail_v` is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
 
 | Check | Result |
 |---|---|
@@ -64,6 +64,63 @@ These figures come from `signoff run signoff/core.toml` in the CI run named unde
 | Wiring capacitance | 5804 fF |
 | xor_tail_headroom (at least 0.2 V) | 0.529 V at tt, 0.231 V at ss_cold, 0.853 V at ff_hot |
 | Planted fault (B pair crossed at the XOR) | caught by LVS |
+
+## Behavioural model
+
+`model/` holds a real-number SystemVerilog model of the whole doubler, run in Verilator (`make model` writes `build/model/damsel_model`; `model/README.md` gives its parameter file and result line). It steps once per input cycle in edge time. The limiter is a crossing of the input sine at a threshold that ctl1 moves; the first chain cell, which the duty loop senses, and the direct and delayed paths add a rising-edge and a falling-edge delay each, the paths from tables against ctl2; the XOR and both outputs add an offset for each input edge that makes a toggle; each loop is an integrator with its sense gain, two poles and the ota's current limit. The spurs come from each output's edge times over 16 whole input cycles. `tests/test_model.py` holds the model to the closed-form Fourier coefficients of known pulse trains within 0.1 dB.
+
+The model bench (`model`, `measure/model.py`) takes every parameter from the transistors at the row's corner and sample, and compares the model with a spur run of the same sample:
+
+1. It starts `benches/spur.sp`, unchanged, on the sample, in the background.
+2. It runs the whole netlist with ctl1 and ctl2 held by the bench, so that every block's devices carry that sample's mismatch values (ngspice draws them in netlist order, and the held sources draw none), and takes each block's edges at its own input and output nets. 13 points over ctl2 give the path table. Pairs of points 5 mV of ctl1 and 10 mV of ctl2 apart are then moved toward lock, and the last pair gives the limiter's slope, the delays, both outputs' offsets and the loops' gains and targets. Each point starts from its own operating point, and each ota's current is read in an operating point with that point's sensed averages held on t1p, t1n and out_cmos (see the design notes).
+3. It runs the model on those parameters and prints `fin_spur_error_db`, the model's and the transistors' f_in spur on each output and the worse of the two, both 4 f_in spurs, and the model's and the transistors' settled ctl1 and ctl2. The model never reads the spur run.
+
+The `model_fin_spur` row runs at tt on two samples. The model bench was also run by `signoff sim` at ss_cold and ff_hot on two samples each, on commit 168397a, whose model bench is the same as ba3fcad's:
+
+| Corner and sample | Run | Model f_in spur (CML, CMOS) | Transistors' f_in spur (CML, CMOS) | fin_spur_error_db |
+|---|---|---|---|---|
+| tt, 1 | release run of commit ba3fcad | 39.82 dBc (39.82, 45.86) | 40.50 dBc (40.50, 51.96) | 0.68 |
+| tt, 2 | release run of commit ba3fcad | 39.65 dBc (39.65, 44.47) | 41.03 dBc (41.03, 45.95) | 1.38 |
+| ss_cold, 1 | `signoff sim`, commit 168397a | 37.77 dBc (37.77, 40.11) | 38.63 dBc (38.63, 40.42) | 0.86 |
+| ss_cold, 2 | `signoff sim`, commit 168397a | 36.40 dBc (36.40, 39.77) | 38.15 dBc (38.15, 42.29) | 1.76 |
+| ff_hot, 1 | `signoff sim`, commit 168397a | 40.44 dBc (40.44, 51.08) | 41.53 dBc (41.53, 54.86) | 1.09 |
+| ff_hot, 2 | `signoff sim`, commit 168397a | 43.71 dBc (43.71, 49.83) | 43.98 dBc (43.98, 48.17) | 0.27 |
+
+The row's figure compares the worse output of each. The CMOS output's spur lies 45 to 55 dBc down in several samples, where an alternation well under 1 ps sets it, and there the model can be several dB off (6.1 dB at tt, sample 1) without touching the row.
+
+One model bench run took 222 to 236 s of wall time at ss_cold and ff_hot (`signoff sim` on commit 168397a, two runs at once), set by the spur run; the block runs take about 3.5 minutes beside it.
+
+`make sweep` runs the `model_blocks` bench (the block runs alone) on 8 transistor samples at each corner, takes the mean and sigma of every offset over them (the loops' targets, each rise and fall pair's mean and difference, each output's and the XOR's offset for each input edge, and each path's mean and difference at each of the 13 ctl2 points), draws 1000 model samples with each offset drawn on its own from its sigma (seed 7), and runs the model on each at 16 frequencies from 125 to 200 MHz. On the files of commit ba3fcad (extracted core):
+
+| Corner | Worst f_in spur | 0.135% point, least over the band | Median at 125 and 200 MHz | Runs below 26 dBc | Worst 4 f_in spur |
+|---|---|---|---|---|---|
+| tt | 29.75 dBc at 200 MHz | 30.21 dBc at 180 MHz | 40.83, 37.87 dBc | 0 of 16000 | 32.30 dBc |
+| ss_cold | 25.52 dBc at 185 MHz | 25.90 dBc at 190 MHz | 37.44, 34.37 dBc | 17 of 16000, all at 160 MHz and above | 30.76 dBc |
+| ff_hot | 29.03 dBc at 200 MHz | 29.53 dBc at 200 MHz | 40.77, 37.13 dBc | 0 of 16000 | 31.41 dBc |
+
+Every model run settled. One model sample (one frequency, 4000 input cycles) took 6.8 to 7.3 ms, with the three corners' model processes running at once; one spur run on the transistors takes 130 to 310 s (see Benches), 20000 to 40000 times as long. Because each offset is drawn on its own, the sweep ignores their correlations: its median at 200 MHz lies 0.9 dB (tt) to 3.4 dB (ss_cold) below the median of the fin_spur row's eight transistor samples in the release run of commit ba3fcad, so it spreads wider than those samples. The tail that it finds at ss_cold above 160 MHz is not reached by the row's eight samples, whose worst at ss_cold was 33.4 dBc.
+
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| Fault | Patch | Row that must fail |
+|---|---|---|
+| The limiter's trim degeneration resistor drawn ten times too long | `trim_resistor.patch` | edge_range |
+| One leg of the duty loop's n-side divider typed 668.6 um for 686.6 um | `duty_divider.patch` | limiter_duty |
+| The XOR's B pair crossed in the drawn core (`signoff/core.toml`) | `crossed_b_route.patch` | LVS |
+
+The divider fault reaches a figure of the model: the model bench reads the duty loop's target from the divider that it changes. With the patch on the files of commit 168397a, `signoff sim` of the settle bench at tt (45% input, 200 MHz) read a limiter duty error of 1.31% against the 0.5% limit, and the model bench at tt read:
+
+| Sample | Duty target, model's parameter | Model f_in spur | Transistors' f_in spur | fin_spur_error_db |
+|---|---|---|---|---|
+| 1, with the fault | 48.60% | 22.92 dBc | 22.75 dBc | 0.18 |
+| 2, with the fault | 48.70% | 22.59 dBc | 22.26 dBc | 0.33 |
+| 1, without the fault | 49.92% | 39.82 dBc | 40.50 dBc | 0.68 |
+| 2, without the fault | 50.03% | 39.65 dBc | 41.03 dBc | 1.38 |
+
+The rows without the fault come from the model bench of the release run named under Results (commit ba3fcad).
+The model follows the fault within 0.4 dB, and the transistors' f_in spur falls below the fin_spur row's 26 dBc as well.
 
 ## Ports
 
@@ -164,8 +221,11 @@ Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with 
 | limiter | Limiter with its loads at three trim settings, edge moves | 21 s |
 | xor | XOR and output buffer with quadrature CML drivers, least tail voltage | 13 s |
 | core | Extracted core with quadrature CML drivers and its real loads, least XOR tail voltage (in `signoff/core.toml`) | 193 s |
+| model | The spur run beside the open-loop block runs on the same sample, then the model on their parameters (see Behavioural model) | 222 to 236 s |
+| model_blocks | The model bench's block runs alone, for `make sweep` | about 4 to 5.5 minutes, eight at once |
+| enable | Whole doubler from enable to 1.2 us, ctl1, ctl2 and both duties for the datasheet's curve; run by `make datasheet`, not by a row | 203 s at tt |
 
-The first eight are wall times of single `signoff sim` runs of commits 8fba418 and 7a9d8d1 on the extracted core with its fingers joined, each beside about seven other ngspice processes on this project's 8-core machine, so read them as the cost of a run inside a full `signoff run`; the ranges cover the corners and points that were run. The last three are user CPU seconds of one point at tt on commit 724b11f, before the core was joined. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step and delay_step, 3 xor runs, 2 jitter runs and 1 supply run. The decks keep only the nodes and the cycles that are measured.
+The times from func to delay are wall times of single `signoff sim` runs of commits 8fba418 and 7a9d8d1 on the extracted core with its fingers joined, each beside about seven other ngspice processes on this project's 8-core machine, so read them as the cost of a run inside a full `signoff run`; the ranges cover the corners and points that were run. The limiter, xor and core times are user CPU seconds of one point at tt on commit 724b11f, before the core was joined. The model bench's times are wall times of `signoff sim` at ss_cold and ff_hot on commit 168397a, two runs at once, and the model_blocks times those of `make sweep` with eight runs at once; the enable bench's is one `signoff sim` run at tt on commit 1e71466. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step, delay_step and model, 3 xor runs, 2 jitter runs and 1 supply run. The decks keep only the nodes and the cycles that are measured.
 
 ### Restart from the settled loops
 
