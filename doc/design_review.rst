@@ -131,7 +131,12 @@ numbered R3.
      - Block runs supply separate rising- and falling-edge delays for both
        paths and the duty loop's offset, with each block device carrying the
        mismatch values of the whole-circuit sample.
-     - Not built yet: listed as ``model`` in the pending list
+     - The model bench (``model_fin_spur``): the whole netlist with ctl1 and
+       ctl2 held gives both paths' rising- and falling-edge delays and each
+       loop's target on the spur run's own sample; the model stayed within
+       1.38 dB of the transistors at tt in the release run of commit
+       ba3fcad (extracted core), and ``tests/test_model.py`` holds a known
+       alternation to its closed-form spur within 0.1 dB
    * - R3-1
      - serious
      - The jitter bench took .noise at an operating point with both loops
