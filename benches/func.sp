@@ -5,11 +5,12 @@ DAMSEL doubling bench
 .include $ROOT/benches/harness.inc
 * KLU runs the extracted core about a third faster than the default solver
 .option klu
-.param fin=200e6 amp=0.4 wave=0 ten=5n
+.param fin=200e6 amp=0.4 wave=0 ten=5n div=1
 .param tstop={ten + 0.3u + 20/fin}
 .csparam fin={fin}
 .csparam vdd={vdd}
 .csparam tstop={tstop}
+.csparam div={div}
 
 * sine or square input
 Vsine sine 0 sin(0 {(1-wave)*amp} {fin})
@@ -17,6 +18,13 @@ Vsquare source sine pulse({-wave*amp} {wave*amp} 0 200p 200p {0.5/fin-200p} {1/f
 
 .control
 set num_threads=1
+
+* Refuse the divider modes, which this doubler does not have yet
+if div <> 1
+  echo "func: clk_in divided by $&div is not built yet"
+  quit 1
+end
+
 save v(out_p) v(out_n) v(out_cmos)
 let tkeep = tstop - 22/fin
 tran 2p $&tstop $&tkeep 50p
