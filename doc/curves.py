@@ -13,6 +13,9 @@ from measure import waveform  # noqa: E402
 from measure.post import read_params, need  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sources import SourceError, project_path  # noqa: E402
+
 GENERATOR = "doc/curves.py"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -465,8 +468,8 @@ def main(argv):
         figures.append(delay(args.folder, args.out, args.run))
         figures.append(jitter(args.folder, args.out, args.run))
         sources = [args.folder, args.enable] + ([] if args.no_sweep else [args.sweep])
-        write_include(os.path.join(args.out, "curves.rst"), figures, sources)
-    except (CurveError, MeasureError, OSError) as error:
+        write_include(os.path.join(args.out, "curves.rst"), figures, [project_path(path) for path in sources])
+    except (CurveError, MeasureError, SourceError, OSError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,9 @@ import statistics
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sources import SourceError, project_path  # noqa: E402
+
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 GENERATOR = "doc/electrical.py"
 
@@ -235,12 +238,13 @@ def main(argv):
         values = read_values(args.folder)
         report = read_report(args.folder)
         lines = table_rows(config, limits, values, report, args.root)
-    except TableError as error:
+        folder = project_path(args.folder)
+    except (TableError, SourceError) as error:
         print(f"electrical: {error}", file=sys.stderr)
         return 1
 
     # write the table
-    text = render(lines, args.run, args.folder, limits_path, report["verdict"])
+    text = render(lines, args.run, folder, limits_path, report["verdict"])
     with open(args.out, "w") as handle:
         handle.write(text)
     for line in lines:

@@ -29,7 +29,11 @@ def rows(path):
 
 
 def copy_run(tmp_path):
-    folder = tmp_path / "run"
+    """The case's run inside a stand-in clone of the project, as a run in another clone lies."""
+    clone = tmp_path / "clone"
+    (clone / "signoff").mkdir(parents=True)
+    (clone / "signoff" / "damsel.toml").write_text("")
+    folder = clone / "build" / "signoff" / "damsel"
     shutil.copytree(os.path.join(CASE, "run"), folder)
     return folder
 
@@ -122,3 +126,24 @@ def test_schematic_core_is_marked(tmp_path):
     table = {cells[0]: cells[1:] for cells in rows(out)}
     assert table["spur"][5] == "schematic core"
     assert table["duty"][5] == "schematic"
+
+
+def test_run_is_named_from_its_clone(tmp_path):
+    folder = copy_run(tmp_path)
+    out = tmp_path / "electrical.rst"
+    result = generate(folder.resolve(), out)
+    assert result.returncode == 0, result.stderr
+    first = open(out).readline()
+    print(first)
+    assert "from build/signoff/damsel and " in first
+    assert str(tmp_path) not in open(out).read()
+
+
+def test_run_outside_a_clone_fails(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(os.path.join(CASE, "run"), folder)
+    out = tmp_path / "electrical.rst"
+    result = generate(folder, out)
+    assert result.returncode == 1
+    assert "lies in no clone of the project" in result.stderr
+    assert not out.exists()
