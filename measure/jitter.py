@@ -46,16 +46,25 @@ def gate_net(gate):
 # Slow nodes that move every edge: net and step for the edge moves
 SLOW = {"ctl1": (CTL1, 0.01), "ctl2": (CTL2, 0.01), "nbias": ("xdut.nbias", 0.002)}
 
+# The limiter's input, whose slow noise moves every edge through a measured offset-to-edge sensitivity
+# Stage 1 has switched by the time its loaded output crosses, so its gain at balance overstates this noise.
+# A current into the gate and out of mid moves the input's offset without moving mid, and Rgate with the
+# coupling capacitor sets its time constant, so its step dwells longer than a held node's.
+GATE = ("xdut.xlimiter.gate", "xdut.xlimiter.mid")
+GATE_CURRENT = 2e-7
+GATE_DWELL = 200e-9
+MOVED = list(SLOW) + ["gate"]
+
 # Control nodes that feed one stage: net, the run that lets them go, the block whose noise they carry
 FEEDS = {"ref1": ("xdut.ref1", "limiter1", "duty_loop")}
 FEEDS.update({f"th{k}": (f"xdut.th{k}", "delayed", "ladder") for k in range(1, 5)})
 
 # Injection points, each a current into its first net and out of its second
-INJECT = {"input": ("xdut.xlimiter.gate", None), "first": LIMITER1, "lim": LIMITER, "a": A, "b": B, "x": X}
+INJECT = {"input": GATE, "first": LIMITER1, "lim": LIMITER, "a": A, "b": B, "x": X}
 INJECT.update({f"t{k}": TAPS[k] for k in range(1, 7)})
 INJECT.update({gate: gate_net(gate) for gate in list(GATES)[:-1]})
 PROBE_STEP = {"input": 1e-7}
-REACH = {"input": 5e-5}
+REACH = {"input": 2e-4}
 
 # Runs: name, output, injection that sets its crossing; a run owns the group of its name
 # The limiter is two stages, each at its own output: stage 1 (limiter1) is slowed by its load capacitors
@@ -70,6 +79,13 @@ OWNERS = {"xor_a": ["xor"], "xor_b": ["xor"], "delayed": ["delayed", "delayed_we
 DIRECT_PATH = ["limiter1", "limiter2", "direct", "xor_a"]
 DELAYED_PATH = ["limiter1", "limiter2", "d1", "d2", "d3", "d4", "d5", "d6", "delayed", "xor_b"]
 OUTPUTS = {"cml": ["outbuf_cml"], "cmos": [f"outbuf_{gate}" for gate in GATES]}
+
+# Runs held with their input at its level at the output's crossing in the settled transient
+# At that moment the input pair has mostly switched, so pair noise counts less than at balance and the
+# tail's noise, common mode at balance, reaches the output. These stages have resistive loads, so the noise
+# at a DC operating point stands for the crossing. The converter's and the CMOS gates' outputs are high
+# impedance and would rail at a switched input, so they stay at their DC balance.
+REAL = ["limiter1", "limiter2"] + [f"d{k}" for k in range(1, 7)] + ["direct", "xor_a", "xor_b", "outbuf_cml"]
 CORE_RUNS = [name for name, _, _ in RUNS if name in ("direct", "delayed", "xor_a", "xor_b") or name.startswith("outbuf")]
 
 # Device groups by instance path under xdut; the limiter's two stages and the core's parts come from
@@ -148,6 +164,21 @@ def run_level(output, vdd):
     return vdd / 2 if output[1] is None else 0.0
 
 
+def level_at_crossings(time, output, drive, level, start, stop, keep=None):
+    """Mean of drive at the output's crossings of level, with the sign that it has at a rising crossing.
+
+    Where keep picks an XOR's crossings by the input that drove them, the output's direction depends on
+    the other input, so the sign is the one that the driving input has while it rises.
+    """
+    moments, slopes = crossing_slopes(time, output, level, start, stop)
+    if keep is not None:
+        moments = moments[keep]
+        slopes = np.interp(moments, time, np.gradient(drive, time))
+    if moments.size < 2:
+        raise MeasureError("fewer than two crossings to read a stage's input at")
+    return float(np.mean(np.interp(moments, time, drive) * np.sign(slopes)))
+
+
 def settled_state(time, wave, vdd, start, stop):
     """Slow node levels, slopes and the states at each crossing over [start, stop] of the settled transient."""
     inside = (time >= start) & (time <= stop)
@@ -167,6 +198,16 @@ def settled_state(time, wave, vdd, start, stop):
     slopes["xor_a"] = edge_slope(x_slopes[by_a])
     slopes["xor_b"] = edge_slope(x_slopes[~by_a])
     state["slopes"] = slopes
+
+    # each stage's input where its output crosses
+    inputs = {}
+    for name, output, drive in RUNS:
+        if name in REAL and name not in ("xor_a", "xor_b"):
+            inputs[name] = level_at_crossings(time, difference(wave, output), difference(wave, INJECT[drive]),
+                                              run_level(output, vdd), start, stop)
+    inputs["xor_a"] = level_at_crossings(time, difference(wave, X), difference(wave, A), 0.0, start, stop, by_a)
+    inputs["xor_b"] = level_at_crossings(time, difference(wave, X), difference(wave, B), 0.0, start, stop, ~by_a)
+    state["inputs"] = inputs
 
     # hold levels at the rising crossings of A and B
     a_rise = waveform.crossings(time, difference(wave, A), 0.0, 1)
@@ -236,23 +277,39 @@ def output_edges(time, value, level, start, stop):
 
 
 def held_schedule(period):
-    """Moment each slow node steps up and back, and the windows (base first) that end 1 ns before each move."""
-    steps = {name: (HELD_START + index * HELD_DWELL, HELD_START + (index + 1) * HELD_DWELL)
-             for index, name in enumerate(SLOW)}
+    """Moment each slow node and the gate step up and back, and the windows (base first) that end 1 ns before each move."""
+    steps = {}
+    start = HELD_START
+    for name in MOVED:
+        dwell = GATE_DWELL if name == "gate" else HELD_DWELL
+        steps[name] = (start, start + dwell)
+        start += dwell
     ends = [HELD_START] + [stop for _, stop in steps.values()]
     windows = [(end - 1e-9 - HELD_CYCLES * period, end - 1e-9) for end in ends]
     return steps, windows
 
 
 def held_response(time, wave, vdd, period):
-    """Per-volt move of each output edge class and of the sensed levels of both loops, for each slow node."""
+    """Per-volt move of each output edge class and of the sensed levels of both loops, for each slow node and the gate.
+
+    A held node moves by its own step; the gate's move is read as the change of its offset from mid over
+    whole cycles.
+    """
     _, windows = held_schedule(period)
     edges = [output_edges(time, wave["out_cmos"], vdd / 2, *window) for window in windows]
     sense = difference(wave, TAPS[1])
+    offset = difference(wave, GATE)
     base = (window_mean(time, sense, *windows[0]), window_mean(time, wave["out_cmos"], *windows[0]))
     result = {"sensitivity": {}, "sensed": {}, "duty": waveform.duty(time, wave["out_cmos"], vdd / 2, *windows[0])}
-    for index, (name, (_, step)) in enumerate(SLOW.items()):
+    for index, name in enumerate(MOVED):
         window = windows[index + 1]
+        if name == "gate":
+            step = window_mean(time, offset, *window) - window_mean(time, offset, *windows[0])
+            if abs(step) < 1e-4:
+                raise MeasureError(f"the gate's offset moved by {step * 1e3:.3g} mV only")
+            result["gate_step"] = step
+        else:
+            step = SLOW[name][1]
         result["sensitivity"][name] = edge_shifts(edges[0], edges[index + 1], period) / step
         result["sensed"][name] = ((window_mean(time, sense, *window) - base[0]) / step,
                                   (window_mean(time, wave["out_cmos"], *window) - base[1]) / step)
@@ -268,7 +325,7 @@ def closed_loop_moves(held, complement):
     ctl1 by K_n1 / K_1 times its complementary sensitivity, and the delay loop ctl2 likewise.
     """
     moves = {}
-    for name in SLOW:
+    for name in held["sensitivity"]:
         direct = held["sensitivity"][name][None, :]
         duty = held["sensed"][name][0] / held["gain1"] * complement["duty"][:, None]
         delay = held["sensed"][name][1] / held["gain2"] * complement["delay"][:, None]
@@ -509,11 +566,15 @@ def limiter_groups(root):
     if limiter is None:
         raise MeasureError("spice/limiter.spice lacks its subcircuit")
     second = sorted(name for name, nodes, _ in limiter[1] if set(nodes) & set(LIMITER_STAGE2))
-    first = sorted(name for name, _, _ in limiter[1] if name not in second)
-    if not first or not second:
-        raise MeasureError("the limiter's devices do not split into two stages")
+    inputs = {net.split(".")[-1] for net in GATE}
+    network = sorted(name for name, nodes, model in limiter[1]
+                     if name not in second and not is_transistor(model) and set(nodes[:2]) & inputs)
+    first = sorted(name for name, _, _ in limiter[1] if name not in second and name not in network)
+    if not first or not second or not network:
+        raise MeasureError("the limiter's devices do not split into its input network and two stages")
     return {"limiter1": tuple(f"xlimiter.{name}." for name in first),
-            "limiter2": tuple(f"xlimiter.{name}." for name in second)}
+            "limiter2": tuple(f"xlimiter.{name}." for name in second),
+            "limiter_input": tuple(f"xlimiter.{name}." for name in network)}
 
 
 def core_groups(root):
@@ -642,15 +703,18 @@ def deck_front(root, header, netlist, enable_dc):
     ]
 
 
-def stage_lines(levels, known):
-    """Noise reference, holds of the slow nodes and feeds, and the injections that the netlist can take."""
+def stage_lines(levels, known, rename=str):
+    """Noise reference, holds of the slow nodes and feeds, and the injections, with nets named as the netlist does."""
     lines = ["Vsine source 0 dc 0 ac 1"]
     lines += [f"Vhold_{name} {net} 0 dc {levels[name]:.6f}" for name, (net, _) in SLOW.items()]
     for name, (net, _, _) in FEEDS.items():
         lines += [f"Vhold_{name} hold_{name} 0 dc {levels[name]:.6f}",
                   f"Rhold_{name} {net} hold_{name} {SHORT:g} noisy=0"]
-    lines += [f"Iinj_{name} {minus or 0} {plus} dc 0" for name, (plus, minus) in INJECT.items()
-              if present(known, plus) and present(known, minus)]
+    for name, (plus, minus) in INJECT.items():
+        plus, minus = rename(plus), rename(minus) if minus else None
+        if not (present(known, plus) and present(known, minus)):
+            raise MeasureError(f"the netlist has no net for the injection {name}")
+        lines.append(f"Iinj_{name} {minus or 0} {plus} dc 0")
     return lines
 
 
@@ -661,11 +725,16 @@ def sweep():
 class Stages:
     """Stage operating points and their noise, in one ngspice session."""
 
-    def __init__(self, session, folder, tag):
+    def __init__(self, session, folder, tag, rename=str):
         self.session = session
         self.folder = folder
         self.tag = tag
+        self.rename = rename
         self.currents = {}
+
+    def named(self, pair):
+        plus, minus = pair
+        return (self.rename(plus), self.rename(minus) if minus else None)
 
     def set(self, name, value):
         self.session.send(f"alter iinj_{name} dc = {value:.10e}")
@@ -673,7 +742,7 @@ class Stages:
 
     def level(self, output):
         self.session.send("destroy all", "op")
-        return self.session.values(expression(output))[0]
+        return self.session.values(expression(self.named(output)))[0]
 
     def solve(self, name, output, target, tolerance=2e-4):
         def response(current):
@@ -691,7 +760,8 @@ class Stages:
 
     def noise(self, run, output):
         """Device densities at output, checked against ngspice's own total."""
-        self.session.send("destroy all", f"noise v({output[0]}{',' + output[1] if output[1] else ''}) vsine {sweep()} 1")
+        plus, minus = self.named(output)
+        self.session.send("destroy all", f"noise v({plus}{',' + minus if minus else ''}) vsine {sweep()} 1")
         total = self.session.values("onoise_total")[0]
         path = os.path.join(self.folder, f"{self.tag}_{run}.raw")
         self.session.send(f"setplot {self.session.plot_named('Noise Spectral Density')}", f"write {path}")
@@ -754,21 +824,28 @@ def stage_runs(stages, state, vdd, runs, shares=None):
         released = [feed for feed, (_, run, _) in FEEDS.items() if run == name]
         for feed in released:
             stages.session.send(f"alter rhold_{feed} = {OPEN:g}")
-        target = run_level(output, vdd)
+        # the output at its crossing, or the input at its level there
+        held, target = output, run_level(output, vdd)
         tolerance = 2e-4 if output[1] else 0.01
         if name == "delayed":
             zero_b(stages, shares, state["taps_at_b"], tolerance)
         elif name == "xor_a":
             stages.solve("b", B, state["b_at_a"], 1e-3)
-            stages.solve("a", X, 0.0)
+            held, target, tolerance = A, state["inputs"][name], 1e-3
+            stages.solve("a", A, target, tolerance)
         elif name == "xor_b":
             stages.solve("a", A, state["a_at_b"], 1e-3)
-            stages.solve("b", X, 0.0)
+            held, target, tolerance = B, state["inputs"][name], 1e-3
+            stages.solve("b", B, target, tolerance)
+        elif name in REAL:
+            held, target, tolerance = INJECT[drive], state["inputs"][name], 1e-3
+            stages.solve(drive, held, target, tolerance)
         else:
             stages.solve(drive, output, target, tolerance)
-        residual = stages.level(output) - target
+        residual = stages.level(held) - target
         if abs(residual) > tolerance:
-            raise MeasureError(f"run {name} left its output {residual:.3g} V from its crossing")
+            raise MeasureError(f"run {name} left {'its output' if held is output else 'its input'} "
+                               f"{residual:.3g} V from its level at the crossing")
         spectra[name] = stages.noise(name, output)
         for feed in released:
             stages.session.send(f"alter rhold_{feed} = {SHORT:g}")
@@ -790,8 +867,10 @@ def loop_runs(session, folder):
             raise MeasureError(f"unexpected vectors in {path}")
         transfers.append((data[:, 0].real, data[:, 1]))
     densities = {}
-    for name, (net, _) in SLOW.items():
-        session.send("destroy all", f"noise v({net}) vsensep {sweep()} 1")
+    nodes = {name: f"v({net})" for name, (net, _) in SLOW.items()}
+    nodes["gate"] = f"v({GATE[0]},{GATE[1]})"
+    for name, node in nodes.items():
+        session.send("destroy all", f"noise {node} vsensep {sweep()} 1")
         path = os.path.join(folder, f"node_{name}.raw")
         session.send(f"setplot {session.plot_named('Noise Spectral Density')}", f"write {path}")
         frequency, totals, _ = device_spectra(*ngspice.read_raw(path))
@@ -876,7 +955,7 @@ def settle(root, folder, header, netlist, vdd, hierarchical=True):
     """Closed-loop transient from enable and the state it settles to."""
     period = 1 / FIN
     stop = ENABLE + SETTLE + CYCLES * period
-    nets = [CTL1, CTL2, "xdut.t1p", "xdut.t1n", "out_cmos"] + [net for net, _ in SLOW.values()]
+    nets = [CTL1, CTL2, "xdut.t1p", "xdut.t1n", "out_cmos"] + [net for net, _ in SLOW.values()] + list(GATE)
     nets += [net for net, _, _ in FEEDS.values()]
     nets += [net for _, output, _ in RUNS for net in output if net]
     nets += [net for k in range(2, 7) for net in TAPS[k]]
@@ -890,11 +969,11 @@ def settle(root, folder, header, netlist, vdd, hierarchical=True):
     return settled_state(time, wave, vdd, stop - CYCLES * period, stop)
 
 
-HELD_NETS = ["out_cmos", "xdut.t1p", "xdut.t1n"]
+HELD_NETS = ["out_cmos", "xdut.t1p", "xdut.t1n"] + list(GATE)
 
 
 def hold_lines(levels, steps=None):
-    """Sources that hold each slow node, stepping each in turn where steps are given."""
+    """Sources that hold each slow node, stepping each in turn and then the gate's offset where steps are given."""
     lines = []
     for name, (net, step) in SLOW.items():
         low = levels[name]
@@ -904,6 +983,10 @@ def hold_lines(levels, steps=None):
         up, down = steps[name]
         lines.append(f"Vhold_{name} {net} 0 pwl(0 {low:.6f} {up:.6g} {low:.6f} {up + 1e-9:.6g} {low + step:.6f} "
                      f"{down:.6g} {low + step:.6f} {down + 1e-9:.6g} {low:.6f})")
+    if steps is not None:
+        up, down = steps["gate"]
+        lines.append(f"Ishift_gate {GATE[1]} {GATE[0]} pwl(0 0 {up:.6g} 0 {up + 1e-9:.6g} {GATE_CURRENT:g} "
+                     f"{down:.6g} {GATE_CURRENT:g} {down + 1e-9:.6g} 0)")
     return lines
 
 
@@ -965,20 +1048,22 @@ def estimate(root, folder, header, netlist, vdd, sessions):
     close_session(sessions, session)
 
     # every stage at its own crossing with the slow nodes held
-    def stage_deck(path, known):
-        return deck_front(root, header, path, 1) + stage_lines(levels, known) + [".end", ""]
+    def stage_deck(path, known, rename=str):
+        return deck_front(root, header, path, 1) + stage_lines(levels, known, rename) + [".end", ""]
 
     session = open_session(sessions, stage_deck(split_netlist, split_circuits), folder, "stages")
     spectra, shares = stage_runs(Stages(session, folder, "stages"), state, vdd, [name for name, _, _ in RUNS])
     close_session(sessions, session)
+    # the core's runs again on the extracted core, whose inner nets are named flat
     whole = spectra
-    checked = CORE_RUNS
     if not hierarchical:
-        checked = [name for name, output, drive in RUNS if name in CORE_RUNS
-                   and all(present(circuits, net) for net in output)
-                   and (drive is None or all(present(circuits, net) for net in INJECT[drive]))]
-        session = open_session(sessions, stage_deck(netlist, circuits), folder, "whole_core")
-        whole = stage_runs(Stages(session, folder, "whole_core"), state, vdd, checked, shares)[0]
+        for name, output, drive in RUNS:
+            if name in CORE_RUNS:
+                for net in list(output) + list(INJECT[drive] if drive else ()):
+                    if net and not present(circuits, flat_name(net)):
+                        raise MeasureError(f"run {name}: the extracted core has no net {flat_name(net)}")
+        session = open_session(sessions, stage_deck(netlist, circuits, flat_name), folder, "whole_core")
+        whole = stage_runs(Stages(session, folder, "whole_core", flat_name), state, vdd, CORE_RUNS, shares)[0]
         close_session(sessions, session)
     held = finish_hold(batch, folder, vdd)
     sessions.remove(batch)
@@ -997,7 +1082,7 @@ def estimate(root, folder, header, netlist, vdd, sessions):
     slopes = state["slopes"]
     terms, largest = run_terms(spectra, slopes, groups, shaping, loads)
     core_check = {}
-    for name in checked:
+    for name in CORE_RUNS:
         split = integrate(frequency, group_density(spectra[name][1], ("xcore.",))[0])
         total = integrate(frequency, group_density(whole[name][1], ("xcore.",))[0])
         core_check[name] = (np.sqrt(total) / slopes[name], np.sqrt(split) / slopes[name])
@@ -1009,7 +1094,7 @@ def estimate(root, folder, header, netlist, vdd, sessions):
     # slow nodes through their measured edge moves, with both loops answering
     moves = closed_loop_moves(held, complement)
     node_terms = {}
-    for name in SLOW:
+    for name in MOVED:
         node_frequency, devices = node_noise[name]
         if not np.allclose(node_frequency, frequency):
             raise MeasureError("the slow node and stage runs used different frequencies")
@@ -1048,7 +1133,8 @@ def estimate(root, folder, header, netlist, vdd, sessions):
             label = label if group in owners(name) else f"{name}_{group}"
             report.append((f"jitter_{label}_fs", value * femto))
     report += [(f"jitter_node_{name}_fs", np.sqrt(value) * femto) for name, value in node_terms.items()]
-    report += [(f"core_check_{name}_ratio", core_check[name][0] / core_check[name][1]) for name in checked]
+    report.append(("gate_edge_ps_per_mv", float(np.sqrt(np.mean(held["sensitivity"]["gate"] ** 2))) * 1e9))
+    report += [(f"core_check_{name}_ratio", core_check[name][0] / core_check[name][1]) for name in CORE_RUNS]
     for output in OUTPUTS:
         report += [(f"direct_path_{output}_fs", np.sqrt(direct_variance[output]) * femto),
                    (f"delayed_path_{output}_fs", np.sqrt(delayed_variance[output]) * femto),
@@ -1061,9 +1147,6 @@ def estimate(root, folder, header, netlist, vdd, sessions):
     for name, devices in largest.items():
         listed = ", ".join(f"{device} {value * femto:.0f} fs" for device, value in devices)
         print(f"jitter: largest in {name}: {listed}")
-    unchecked = [name for name in CORE_RUNS if name not in checked]
-    if unchecked:
-        print(f"jitter: whole-core check not run for {', '.join(unchecked)}: nets missing from the extracted core")
     return report
 
 

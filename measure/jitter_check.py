@@ -16,6 +16,7 @@ GAIN = 1e-4
 WARMUP = 80e-9
 CYCLES = 60
 AGREE = (0.6, 1.6)
+LIMITER_TAIL = "xdut.xlimiter.tail1"
 
 
 def noise_resistance(hold, temperature):
@@ -108,6 +109,8 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     state = jitter.settle(root, folder, header, netlist, vdd)
     levels = state["levels"]
     stage_lines = jitter.stage_lines(levels, circuits)
+    batch = jitter.start_hold(root, folder, header, netlist, vdd, levels)
+    sessions.append(batch)
 
     # pick the chain cell and the tail after the tap shares
     session = jitter.open_session(sessions, jitter.deck_front(root, header, netlist, 1) + stage_lines + [".end", ""],
@@ -126,14 +129,16 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     cell = chosen_cell(weights)
     tail = chosen_tail(shares, state["taps_at_b"])
     tail_net = f"xdut.xcore.xdelayed.tail{tail}"
-    gate_net = jitter.gate_net("convert")[0]
-    for net in (tail_net, gate_net):
+    convert_net = jitter.gate_net("convert")[0]
+    limiter_tail_net = LIMITER_TAIL
+    for net in (tail_net, convert_net, limiter_tail_net):
         if not jitter.present(circuits, net):
             raise MeasureError(f"net {net} is not in the netlist")
     plus, minus = jitter.TAPS[cell]
+    gate, mid = jitter.GATE
 
-    # sources: current noise into the limiter's first-stage output, into d(cell)'s output, into one
-    # interpolator tail and into the converter output
+    # sources: current noise into the limiter's first-stage output, its tail and its gate, into d(cell)'s
+    # output, into one interpolator tail and into the converter output
     first_p, first_n = jitter.LIMITER1
     sources = {
         "first": (f"Gcheck_first {first_n} {first_p} check_first 0", "limiter1", 1.0,
@@ -143,11 +148,15 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
                   [(f"t{cell}", (plus, minus), 0.0, False), ("b", jitter.B, 0.0, False), ("output", ("out_cmos", None), vdd / 2, True)]),
         "tail": (f"Gcheck_tail {tail_net} 0 check_tail 0", "delayed", 1.0,
                  [("b", jitter.B, 0.0, False), ("output", ("out_cmos", None), vdd / 2, True)]),
-        "gate": (f"Gcheck_gate 0 {gate_net} check_gate 0", "outbuf_convert", 1.0,
-                 [("output", ("out_cmos", None), vdd / 2, False)]),
+        "convert": (f"Gcheck_convert 0 {convert_net} check_convert 0", "outbuf_convert", 1.0,
+                    [("output", ("out_cmos", None), vdd / 2, False)]),
+        "limiter_tail": (f"Gcheck_limiter_tail {limiter_tail_net} 0 check_limiter_tail 0", "limiter1", 1.0,
+                         [("first", jitter.LIMITER1, 0.0, False), ("output", ("out_cmos", None), vdd / 2, False)]),
+        "limiter_gate": (f"Gcheck_limiter_gate {mid} {gate} check_limiter_gate 0", "gate", 1.0,
+                         [("output", ("out_cmos", None), vdd / 2, False)]),
     }
-    print(f"jitter_check: noise into the limiter's first stage, into d{cell}'s output (weight {weights[cell]:.3f}), "
-          f"into tail {tail} and into the converter output", flush=True)
+    print(f"jitter_check: noise into the limiter's first stage, its tail and its gate, into d{cell}'s output "
+          f"(weight {weights[cell]:.3f}), into tail {tail} and into the converter output", flush=True)
 
     # predict each source with the estimate's own runs
     resistance = noise_resistance(HOLD, temperature)
@@ -156,16 +165,25 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     session = jitter.open_session(sessions, jitter.deck_front(root, header, netlist, 1) + stage_lines + lines
                                   + [".end", ""], folder, "check_noise")
     # the limiter's second stage too, for the first stage's source taken at the limiter's output
-    runs = sorted({run for _, run, _, _ in sources.values()} | {"limiter2"}, key=[name for name, _, _ in jitter.RUNS].index)
-    spectra, _ = jitter.stage_runs(jitter.Stages(session, folder, "check_noise"), state, vdd, runs, shares)
+    runs = sorted({run for _, run, _, _ in sources.values() if run != "gate"} | {"limiter2"},
+                  key=[name for name, _, _ in jitter.RUNS].index)
+    stages = jitter.Stages(session, folder, "check_noise")
+    spectra, _ = jitter.stage_runs(stages, state, vdd, runs, shares)
+    # the gate's offset noise, as the estimate takes it, through the open-loop sensitivity, since every
+    # transient below holds both loops open
+    gate_spectrum = stages.noise("gate", jitter.GATE)
     jitter.close_session(sessions, session)
+    held = jitter.finish_hold(batch, folder, vdd)
+    sessions.remove(batch)
+    gate_edge = float(np.sqrt(np.mean(held["sensitivity"]["gate"] ** 2)))
     predicted = {}
     for name, (_, run, _, _) in sources.items():
-        frequency, totals = spectra[run]
+        frequency, totals = gate_spectrum if run == "gate" else spectra[run]
         density = totals.get(f"rcheck_{name}")
         if density is None:
             raise MeasureError(f"no noise from rcheck_{name}")
-        predicted[name] = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD))) / state["slopes"][run]
+        spread = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD)))
+        predicted[name] = spread * gate_edge if run == "gate" else spread / state["slopes"][run]
     # the same source as a reading at the limiter's output, with stage 2 at its crossing
     frequency, totals = spectra["limiter2"]
     density = totals.get("rcheck_first")
@@ -214,7 +232,8 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     femto = 1e15
     for name, (_, run, weight, measures) in sources.items():
         label = {"first": "check_first_limiter", "chain": f"check_chain_d{cell}", "tail": f"check_tail{tail}",
-                 "gate": "check_gate_convert"}[name]
+                 "convert": "check_gate_convert", "limiter_tail": "check_limiter_tail",
+                 "limiter_gate": "check_limiter_gate"}[name]
         report.append((f"{label}_predicted_fs", TARGET * femto))
         if name == "first":
             report.append((f"{label}_at_output_predicted_fs", at_output * gains[name] / GAIN * femto))

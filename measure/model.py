@@ -45,18 +45,27 @@ STEP2 = 0.01
 SEARCHES = 4
 SATURATED = 0.7
 
-# Loop constants taken from the loop netlists
-# They shape the model's settling only; the settled spur does not depend on them.
-LOOPS = {
-    "duty_current_limit": 20e-6,
-    "duty_capacitance": 9e-12,
+# Loop constants that stay fixed
+# The sense poles come from the loop netlists' resistors and capacitors at tt. They shape the model's
+# settling only, and the settled spur does not depend on them. Each ota's current limit and each
+# integrator's capacitance are measured at the run's corner instead (see loop_constants).
+POLES = {
     "duty_pole1": 10.9e-9,
     "duty_pole2": 10.4e-9,
-    "delay_current_limit": 20e-6,
-    "delay_capacitance": 20e-12,
     "delay_pole1": 2.8e-9,
     "delay_pole2": 3.5e-9,
 }
+LOOP_NAMES = ["duty_current_limit", "duty_capacitance", "duty_pole1", "duty_pole2",
+              "delay_current_limit", "delay_capacitance", "delay_pole1", "delay_pole2"]
+
+# Each ota's inputs, the nets whose mean is its inputs' level at lock, its output source and its integrator
+OTAS = {
+    "duty": {"inputs": ("xdut.xduty.psense", "xdut.xduty.nsense"), "centre": ("xdut.xduty.psense", "xdut.xduty.nsense"),
+             "hold": "vhold1", "integrator": "c.xdut.xduty.xintegrator.c1"},
+    "delay": {"inputs": ("xdut.xdelay.senseota", "xdut.xdelay.referenceota"), "centre": ("xdut.xdelay.referenceota",),
+              "hold": "vhold2", "integrator": "c.xdut.xdelay.xintegrator.c1"},
+}
+LIMIT_SPLIT = 0.1
 
 
 def deck_front(root, header, netlist):
@@ -72,17 +81,6 @@ def deck_front(root, header, netlist):
         ".param endc=1 restarted=1",
         ".option klu",
     ]
-
-
-def pwl(points):
-    """A staircase through (start, value) points, each step 100 ps long."""
-    words = []
-    for index, (start, value) in enumerate(points):
-        if index:
-            words += [f"{start:.6g}", f"{points[index - 1][1]:.6f}"]
-            start += 1e-10
-        words += [f"{start:.6g}", f"{value:.6f}"]
-    return "[ " + " ".join(words) + " ]"
 
 
 def differential(pair):
@@ -348,14 +346,14 @@ def target(points, duty, current):
     return gain, d0 - i0 / gain
 
 
-def lock_estimate(points, control, duty, current, targets):
+def lock_estimate(points, control, duty, current, targets, limits):
     """ctl where the loop would settle, from two points.
 
     Where the ota's current is saturated at either point, its zero is unknown, and the estimate aims at the
     last known target duty instead.
     """
     (c0, d0, i0), (c1, d1, i1) = [(p[control], p[duty], p[current]) for p in points]
-    limit = LOOPS["duty_current_limit" if current == "i1" else "delay_current_limit"]
+    limit = limits["duty_current_limit" if current == "i1" else "delay_current_limit"]
     if max(abs(i0), abs(i1)) < SATURATED * limit:
         targets[duty] = target(points, duty, current)[1]
     if d1 == d0:
@@ -392,6 +390,42 @@ def sense_currents(root, folder, header, netlist, points, sessions):
     sessions.remove(session)
 
 
+def loop_constants(root, folder, header, netlist, ctl1, ctl2, levels, capacitances, sessions, tag):
+    """Each ota's current limit, from operating points with its inputs 100 mV apart both ways.
+
+    The inputs are held on either side of their level at lock with ctl1 and ctl2 held at the given
+    values, since the output's headroom sets the limit, and the smaller of the two currents is the limit.
+    """
+    deck = deck_front(root, header, netlist) + [
+        "Vsine source 0 dc 0",
+        f"Vhold1 {CTL1} 0 dc {ctl1:.6f}",
+        f"Vhold2 {CTL2} 0 dc {ctl2:.6f}"]
+    for name, ota in OTAS.items():
+        middle = float(np.mean(levels[name]))
+        deck += [f"Vforce_{name}{index} {net} 0 dc {middle:.6f}" for index, net in enumerate(ota["inputs"])]
+    session = ngspice.Session("\n".join(deck + [".end", ""]), folder, tag)
+    sessions.append(session)
+    loops = dict(POLES)
+    for name, ota in OTAS.items():
+        middle = float(np.mean(levels[name]))
+        currents = []
+        for sign in (1, -1):
+            session.send(f"alter vforce_{name}0 = {middle + sign * LIMIT_SPLIT / 2:.6f}",
+                         f"alter vforce_{name}1 = {middle - sign * LIMIT_SPLIT / 2:.6f}", "op")
+            currents.append(abs(session.values(f"i({ota['hold']})")[0]))
+        session.send(f"alter vforce_{name}0 = {middle:.6f}", f"alter vforce_{name}1 = {middle:.6f}")
+        if min(currents) <= 0 or not 0.1 < capacitances[name] * 1e12 < 1000:
+            raise MeasureError(f"the {name} loop's ota gives {min(currents) * 1e6:.3f} uA and its integrator "
+                               f"{capacitances[name] * 1e12:.3f} pF")
+        loops[f"{name}_current_limit"] = min(currents)
+        loops[f"{name}_capacitance"] = capacitances[name]
+        print(f"model: {tag}, {name} loop's ota limits at {currents[0] * 1e6:.2f} and {currents[1] * 1e6:.2f} uA "
+              f"with ctl1 {ctl1:.4f} V and ctl2 {ctl2:.4f} V, integrator {capacitances[name] * 1e12:.3f} pF", flush=True)
+    session.close()
+    sessions.remove(session)
+    return loops
+
+
 def block_runs(root, folder, header, netlist, vdd, sessions):
     """The model's parameters from open-loop runs on the whole netlist."""
     deck = deck_front(root, header, netlist) + [
@@ -402,10 +436,13 @@ def block_runs(root, folder, header, netlist, vdd, sessions):
     session = ngspice.Session("\n".join(deck), folder, "blocks")
     sessions.append(session)
 
-    # presets from the operating point
+    # presets, the otas' input levels and the integrators from the operating point
     session.send("op")
     ref1, tap3 = session.values("v(xdut.ref1)", "v(xdut.tap3)")
     print(f"model: presets ctl1 {ref1:.4f} V, ctl2 {tap3:.4f} V", flush=True)
+    levels = {name: session.values(*[f"v({net})" for net in ota["centre"]]) for name, ota in OTAS.items()}
+    capacitances = {name: session.values(f"@{ota['integrator']}[capacitance]")[0] for name, ota in OTAS.items()}
+    limits = loop_constants(root, folder, header, netlist, ref1, tap3, levels, capacitances, sessions, "limits_preset")
 
     # path table over ctl2
     coarse_ctl2 = [round(fraction * vdd, 4) for fraction in COARSE]
@@ -424,8 +461,8 @@ def block_runs(root, folder, header, netlist, vdd, sessions):
         run = Run(session, folder, f"fine{search + 1}", [ctl1 - STEP1, ctl1 + STEP1], [ctl2 - STEP2, ctl2 + STEP2],
                   FINE_SETTLE, FINE_CYCLES)
         fine = [point(run, index, vdd) for index in range(2)]
-        lock1 = lock_estimate(fine, "ctl1", "sense_duty", "i1", targets)
-        lock2 = lock_estimate(fine, "ctl2", "cmos_duty", "i2", targets)
+        lock1 = lock_estimate(fine, "ctl1", "sense_duty", "i1", targets, limits)
+        lock2 = lock_estimate(fine, "ctl2", "cmos_duty", "i2", targets, limits)
         print(f"model: search {search + 1}, lock estimated at ctl1 {lock1:.4f} V, ctl2 {lock2:.4f} V", flush=True)
         if abs(lock1 - ctl1) <= STEP1 and abs(lock2 - ctl2) <= STEP2:
             break
@@ -435,7 +472,8 @@ def block_runs(root, folder, header, netlist, vdd, sessions):
     session.close()
     sessions.remove(session)
     sense_currents(root, folder, header, netlist, fine, sessions)
-    return parameters(coarse, fine, ref1, tap3, vdd)
+    loops = loop_constants(root, folder, header, netlist, ctl1, ctl2, levels, capacitances, sessions, "limits_lock")
+    return parameters(coarse, fine, ref1, tap3, vdd, loops)
 
 
 def order(duties, controls):
@@ -444,7 +482,7 @@ def order(duties, controls):
     return duties[index], controls[index]
 
 
-def parameters(coarse, fine, ref1, tap3, vdd):
+def parameters(coarse, fine, ref1, tap3, vdd, loops):
     params = {"fin": FIN, "cycles": MODEL_CYCLES, "window": MODEL_WINDOW}
     (low, high) = fine
     params["limiter_threshold"] = low["limiter_threshold"]
@@ -459,7 +497,7 @@ def parameters(coarse, fine, ref1, tap3, vdd):
         params[name] = low[name]
     params["duty_gain"], params["duty_target"] = target(fine, "sense_duty", "i1")
     params["delay_gain"], params["delay_target"] = target(fine, "cmos_duty", "i2")
-    params.update(LOOPS)
+    params.update({name: loops[name] for name in LOOP_NAMES})
     params.update({"ctl1_start": ref1, "ctl1_min": 0.0, "ctl1_max": vdd,
                    "ctl2_start": tap3, "ctl2_min": 0.0, "ctl2_max": vdd})
 

@@ -89,8 +89,7 @@ def population(samples, vdd):
         paths[name + "_difference"] = (difference.mean(axis=0), difference.std(axis=0, ddof=1))
     fixed = {name: float(np.mean([p[name] for p in samples])) for name in
              ("limiter_threshold_slope", "limiter_delay", "duty_gain", "delay_gain", "ctl1_start", "ctl2_start",
-              "ctl1_min", "ctl1_max", "ctl2_min", "ctl2_max", "cml_inverts", "cmos_inverts")}
-    fixed.update({name: samples[0][name] for name in model.LOOPS})
+              "ctl1_min", "ctl1_max", "ctl2_min", "ctl2_max", "cml_inverts", "cmos_inverts") + tuple(model.LOOP_NAMES)}
     fixed["limiter_ctl1"] = reference
     return {"grid": grid, "stats": stats, "paths": paths, "fixed": fixed}
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import jitter
+from measure import jitter, ngspice
 from measure.waveform import MeasureError
 
 
@@ -94,7 +94,7 @@ def test_held_response_reads_every_node():
     steps, windows = jitter.held_schedule(period)
     time = np.arange(0, windows[-1][1] + 1e-9, 1e-12)
     # each node moves the edges by its own amount; ctl2 moves rising edges later and falling edges earlier
-    moves = {name: (index + 1) * 5e-12 * (-1) ** index for index, name in enumerate(jitter.SLOW)}
+    moves = {name: (index + 1) * 5e-12 * (-1) ** index for index, name in enumerate(jitter.MOVED)}
 
     def shifted(nominal, direction):
         result = []
@@ -111,8 +111,14 @@ def test_held_response_reads_every_node():
     sense = np.zeros_like(time)
     sense[(time >= steps["ctl1"][0]) & (time < steps["ctl1"][1])] = 0.02
     wave = {"out_cmos": cmos, "xdut.t1p": sense, "xdut.t1n": np.zeros_like(time)}
+    # the gate's offset steps by 1.3 mV under a sine that averages out over whole cycles
+    offset = 0.37 * np.sin(2 * np.pi * time / period)
+    offset[(time >= steps["gate"][0]) & (time < steps["gate"][1])] += 1.3e-3
+    wave[jitter.GATE[0]], wave[jitter.GATE[1]] = 1.26 + offset, np.full_like(time, 1.26)
     result = jitter.held_response(time, wave, vdd, period)
-    for name, (_, step) in jitter.SLOW.items():
+    assert result["gate_step"] == pytest.approx(1.3e-3, rel=1e-2)
+    for name in jitter.MOVED:
+        step = 1.3e-3 if name == "gate" else jitter.SLOW[name][1]
         expected = np.full(4, moves[name] / step)
         if name == "ctl2":
             expected[2:] *= -1
@@ -121,6 +127,12 @@ def test_held_response_reads_every_node():
     ctl2_step = jitter.SLOW["ctl2"][1]
     assert result["gain2"] == pytest.approx(-vdd * 4 * moves["ctl2"] / period / ctl2_step, rel=1e-2)
     assert result["sensed"]["nbias"] == pytest.approx((0.0, 0.0), abs=1e-3)
+    assert result["sensitivity"]["gate"] == pytest.approx(np.full(4, moves["gate"] / 1.3e-3), rel=1e-2)
+
+    # a gate that does not move fails
+    wave[jitter.GATE[0]] = 1.26 + 0.37 * np.sin(2 * np.pi * time / period)
+    with pytest.raises(MeasureError):
+        jitter.held_response(time, wave, vdd, period)
     assert result["duty"] == pytest.approx(0.5, abs=1e-3)
 
 
@@ -155,7 +167,8 @@ def test_edge_classes_by_phase():
 
 def test_held_windows_end_before_each_move():
     steps, windows = jitter.held_schedule(5e-9)
-    assert len(windows) == len(jitter.SLOW) + 1
+    assert len(windows) == len(jitter.MOVED) + 1 and list(steps) == jitter.MOVED
+    assert steps["gate"][1] - steps["gate"][0] == pytest.approx(jitter.GATE_DWELL)
     assert windows[0][1] < min(up for up, _ in steps.values())
     for (up, down), (start, stop) in zip(steps.values(), windows[1:]):
         assert up < start < stop < down
@@ -246,8 +259,12 @@ def test_limiter_splits_into_its_two_stages():
     groups = jitter.limiter_groups(".")
     assert "xlimiter.xout1." in groups["limiter2"] and "xlimiter.xtail3." in groups["limiter2"]
     assert "xlimiter.xrload2p." in groups["limiter2"]
-    assert "xlimiter.xin1." in groups["limiter1"] and "xlimiter.xrgate." in groups["limiter1"]
+    assert "xlimiter.xin1." in groups["limiter1"] and "xlimiter.xtail1." in groups["limiter1"]
     assert "xlimiter.xtrim1." in groups["limiter1"] and not set(groups["limiter2"]) & set(groups["limiter1"])
+    # the input network's noise is counted at the gate, through the edge sensitivity
+    assert set(groups["limiter_input"]) == {"xlimiter.xrgate.", "xlimiter.xrtop.", "xlimiter.xrbottom.",
+                                            "xlimiter.xcmid.", "xlimiter.xccouple."}
+    assert not set(groups["limiter_input"]) & (set(groups["limiter1"]) | set(groups["limiter2"]))
 
 
 def test_groups_cover_the_runs():
@@ -499,6 +516,8 @@ def settled_waves(period=5e-9, lag=20e-12):
         wave[net[0]], wave[net[1]] = middle + difference / 2, middle - difference / 2
 
     pair(jitter.LIMITER1, 0.2 * np.sin(omega * time))
+    # stage 1's input leads its loaded output by one radian
+    pair(jitter.GATE, 0.37 * np.sin(omega * time + 1.0), middle=1.26)
     pair(jitter.LIMITER, 0.6 * np.sin(omega * time))
     for k in range(1, 7):
         pair(jitter.TAPS[k], 0.5 * np.sin(omega * (time - k * 0.3e-9)))
@@ -541,6 +560,16 @@ def test_settled_state_reads_slopes_and_levels():
     assert state["levels"]["ctl1"] == pytest.approx(0.54) and state["levels"]["ref1"] == pytest.approx(0.74)
     assert state["duty"] == pytest.approx(0.5, abs=1e-3)
 
+    # each stage's input where its output crosses, with a rising output's sign
+    inputs = state["inputs"]
+    assert inputs["limiter1"] == pytest.approx(0.37 * np.sin(1.0), rel=1e-3)
+    assert inputs["limiter2"] == pytest.approx(0.0, abs=1e-3)
+    assert inputs["d3"] == pytest.approx(0.5 * np.sin(omega * 0.3e-9), rel=1e-3)
+    assert inputs["d1"] == pytest.approx(0.6 * np.sin(omega * 0.3e-9), rel=1e-3)
+    assert inputs["direct"] == pytest.approx(0.6 * np.sin(0.2), rel=1e-3)
+    assert inputs["xor_a"] == pytest.approx(0.25 * np.sin(omega * 20e-12), rel=0.05)
+    assert inputs["xor_b"] == pytest.approx(0.3 * np.sin(omega * 20e-12), rel=0.05)
+
 
 def test_settled_state_needs_every_net():
     period = 5e-9
@@ -558,3 +587,26 @@ def test_flat_name_follows_the_extracted_core():
     assert jitter.flat_name("xdut.xcore.xoutbuf.convert") == "xdut.xcore.xoutbuf_convert"
     assert jitter.flat_name("xdut.xcore.bp") == "xdut.xcore.bp"
     assert jitter.flat_name("xdut.t1p") == "xdut.t1p"
+
+
+def flat_core_circuits(tmp_path):
+    """The project's netlists with the core replaced by a flat one that names its inner nets as Magic does."""
+    core = tmp_path / "core.spice"
+    ports = ngspice.read_netlist("spice/core.spice")["core"][0]
+    core.write_text(f".subckt core {' '.join(ports)}\nr1 ap an 1\nr2 bp bn 1\nr3 xp xn 1\n"
+                    "r4 xoutbuf_convert xoutbuf_square1 1\nr5 xoutbuf_square2 xoutbuf_gated 1\n.ends core\n")
+    circuits = {}
+    for path in ["spice/damsel.spice", "spice/limiter.spice", str(core)]:
+        circuits.update(ngspice.read_netlist(path))
+    return circuits
+
+
+def test_stage_lines_name_the_flat_core_nets(tmp_path):
+    circuits = flat_core_circuits(tmp_path)
+    levels = {name: 0.5 for name in list(jitter.SLOW) + list(jitter.FEEDS)}
+    lines = jitter.stage_lines(levels, circuits, jitter.flat_name)
+    assert "Iinj_convert 0 xdut.xcore.xoutbuf_convert dc 0" in lines
+    assert "Iinj_input xdut.xlimiter.mid xdut.xlimiter.gate dc 0" in lines
+    # the hierarchical names are missing from the flat core, which fails rather than skipping the run
+    with pytest.raises(MeasureError, match="no net for the injection convert"):
+        jitter.stage_lines(levels, circuits)

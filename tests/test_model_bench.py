@@ -72,7 +72,8 @@ def test_equivalent_edges_carry_unequal_pulses(height):
 def test_lock_estimate_aims_at_the_known_target_when_saturated():
     points = [{"ctl2": 0.80, "cmos_duty": 0.60, "i2": -14e-6}, {"ctl2": 0.82, "cmos_duty": 0.62, "i2": -14.5e-6}]
     targets = {"cmos_duty": 0.503}
-    estimate = model.lock_estimate(points, "ctl2", "cmos_duty", "i2", targets)
+    limits = {"duty_current_limit": 20e-6, "delay_current_limit": 17e-6}
+    estimate = model.lock_estimate(points, "ctl2", "cmos_duty", "i2", targets, limits)
     assert targets["cmos_duty"] == 0.503
     assert estimate == pytest.approx(0.80 + (0.503 - 0.60), abs=1e-9)
 
@@ -80,8 +81,18 @@ def test_lock_estimate_aims_at_the_known_target_when_saturated():
 def test_lock_estimate_takes_the_current_zero():
     points = [{"ctl1": 0.90, "sense_duty": 0.500, "i1": 0.2e-6}, {"ctl1": 0.91, "sense_duty": 0.510, "i1": -0.6e-6}]
     targets = {"sense_duty": 0.5}
-    model.lock_estimate(points, "ctl1", "sense_duty", "i1", targets)
+    model.lock_estimate(points, "ctl1", "sense_duty", "i1", targets, {"duty_current_limit": 14e-6})
     assert targets["sense_duty"] == pytest.approx(0.5025, abs=1e-9)
+
+
+def test_lock_estimate_uses_each_loops_own_limit():
+    points = [{"ctl1": 0.90, "sense_duty": 0.500, "i1": 5e-6}, {"ctl1": 0.91, "sense_duty": 0.510, "i1": -6e-6}]
+    targets = {"sense_duty": 0.5}
+    model.lock_estimate(points, "ctl1", "sense_duty", "i1", targets, {"duty_current_limit": 20e-6})
+    assert targets["sense_duty"] != 0.5
+    targets = {"sense_duty": 0.5}
+    model.lock_estimate(points, "ctl1", "sense_duty", "i1", targets, {"duty_current_limit": 8e-6})
+    assert targets["sense_duty"] == 0.5
 
 
 def test_parameter_file_round_trip(tmp_path):
