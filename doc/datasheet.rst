@@ -54,7 +54,7 @@ Ports
      - input
      - Reference clock, 200 to 600 mV peak sine or square, 45 to 55% duty.
        AC-coupled on chip through 4 pF into a bias resistor of about
-       4.9 kohm. The pin is high impedance and not terminated.
+       5.3 kohm. The pin is high impedance and not terminated.
    * - ibias
      - input
      - 50 uA from a current source to vdd, sunk into a diode-connected

@@ -39,6 +39,23 @@ Stage 1 too fast at ff and -40 C
    against the 0.85 ns floor. The MIMs are now 33 by 33 um, which gives
    0.93 ns.
 
+Limiter bench lighter than the real loads
+   The limiter bench loaded the outputs with six w=8, l=0.15 pairs and an
+   RC sense network that the duty loop no longer uses, while the limiter
+   drives d1 and the direct interpolator's five w=60, l=0.45 pairs and 30 fF
+   of estimated route on each side. With the real loads (d1 as a chain
+   cell, the interpolator's five pairs on its load pair with one tail on),
+   the full trim of +0.3 V swallowed the output pulse at ss_cold, -40 C and
+   200 MHz, and at -40 C a fully trimmed falling edge at tt moved by more
+   than half the input period from the window that the bench had fixed on
+   the input. The bench now searches each trimmed edge from half a period
+   before its centre edge, and steps a trim that leaves no edge back by a
+   quarter at a time (at ss_cold, -40 C and 200 MHz it used 0.225 V). The
+   worst edge_range is 5.96% at ff_hot, 100 C, 125 MHz, against 5.56% with
+   the old loads (``signoff sim`` of the limiter bench at every corner, on
+   the schematic, with the changes since commit 880d374). The trim
+   resistor fault still fails the row (1.93% at tt).
+
 XOR and output buffer
 ---------------------
 
