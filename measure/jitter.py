@@ -51,7 +51,7 @@ SLOW = {"ctl1": (CTL1, 0.01), "ctl2": (CTL2, 0.01), "nbias": ("xdut.nbias", 0.00
 # A current into the gate and out of mid moves the input's offset without moving mid, and Rgate with the
 # coupling capacitor sets its time constant, so its step dwells longer than a held node's.
 GATE = ("xdut.xlimiter.gate", "xdut.xlimiter.mid")
-GATE_CURRENT = 2e-7
+GATE_CURRENT = 1e-6
 GATE_DWELL = 200e-9
 MOVED = list(SLOW) + ["gate"]
 
@@ -277,16 +277,29 @@ def output_edges(time, value, level, start, stop):
 
 
 def held_schedule(period):
-    """Moment each slow node and the gate step up and back, and the windows (base first) that end 1 ns before each move."""
+    """Moment each slow node and the gate step up and back, and the windows that end 1 ns before each move.
+
+    The held nodes are compared with a base window before the first move. The gate's step is about 5 ps of
+    edge move, small against the drift over the held nodes' steps, so it rests for a dwell after them and
+    is compared with a window of its own just before it steps.
+    """
     steps = {}
     start = HELD_START
     for name in MOVED:
-        dwell = GATE_DWELL if name == "gate" else HELD_DWELL
-        steps[name] = (start, start + dwell)
-        start += dwell
-    ends = [HELD_START] + [stop for _, stop in steps.values()]
-    windows = [(end - 1e-9 - HELD_CYCLES * period, end - 1e-9) for end in ends]
+        if name == "gate":
+            start += HELD_DWELL
+            steps[name] = (start, start + GATE_DWELL)
+        else:
+            steps[name] = (start, start + HELD_DWELL)
+        start = steps[name][1]
+    ends = {"base": HELD_START, "gate_rest": steps["gate"][0]}
+    ends.update({name: stop for name, (_, stop) in steps.items()})
+    windows = {name: (end - 1e-9 - HELD_CYCLES * period, end - 1e-9) for name, end in ends.items()}
     return steps, windows
+
+
+def held_reference(name):
+    return "gate_rest" if name == "gate" else "base"
 
 
 def held_response(time, wave, vdd, period):
@@ -296,23 +309,23 @@ def held_response(time, wave, vdd, period):
     whole cycles.
     """
     _, windows = held_schedule(period)
-    edges = [output_edges(time, wave["out_cmos"], vdd / 2, *window) for window in windows]
+    edges = {name: output_edges(time, wave["out_cmos"], vdd / 2, *window) for name, window in windows.items()}
     sense = difference(wave, TAPS[1])
     offset = difference(wave, GATE)
-    base = (window_mean(time, sense, *windows[0]), window_mean(time, wave["out_cmos"], *windows[0]))
-    result = {"sensitivity": {}, "sensed": {}, "duty": waveform.duty(time, wave["out_cmos"], vdd / 2, *windows[0])}
-    for index, name in enumerate(MOVED):
-        window = windows[index + 1]
+    result = {"sensitivity": {}, "sensed": {},
+              "duty": waveform.duty(time, wave["out_cmos"], vdd / 2, *windows["base"])}
+    for name in MOVED:
+        window, reference = windows[name], windows[held_reference(name)]
         if name == "gate":
-            step = window_mean(time, offset, *window) - window_mean(time, offset, *windows[0])
+            step = window_mean(time, offset, *window) - window_mean(time, offset, *reference)
             if abs(step) < 1e-4:
                 raise MeasureError(f"the gate's offset moved by {step * 1e3:.3g} mV only")
             result["gate_step"] = step
         else:
             step = SLOW[name][1]
-        result["sensitivity"][name] = edge_shifts(edges[0], edges[index + 1], period) / step
-        result["sensed"][name] = ((window_mean(time, sense, *window) - base[0]) / step,
-                                  (window_mean(time, wave["out_cmos"], *window) - base[1]) / step)
+        result["sensitivity"][name] = edge_shifts(edges[held_reference(name)], edges[name], period) / step
+        result["sensed"][name] = tuple((window_mean(time, value, *window) - window_mean(time, value, *reference)) / step
+                                       for value in (sense, wave["out_cmos"]))
     result["gain1"] = result["sensed"]["ctl1"][0]
     result["gain2"] = result["sensed"]["ctl2"][1]
     return result
@@ -998,7 +1011,7 @@ def start_hold(root, folder, header, netlist, vdd, levels):
     return ngspice.Batch("\n".join(deck_front(root, header, netlist, 1) + [
         f"Vsine source 0 sin(0 {AMPLITUDE:g} {FIN:g})"] + hold_lines(levels, steps) + [
         ".control", "set num_threads=1", f"alter @ven[pwl] = [ 0 {vdd:g} 1 {vdd:g} ]", f"save {probes}",
-        f"tran 2p {windows[-1][1] + 1e-9:.6g} 0 10p", f"wrdata held.txt {probes}", ".endc", ".end", ""]),
+        f"tran 2p {windows['gate'][1] + 1e-9:.6g} 0 10p", f"wrdata held.txt {probes}", ".endc", ".end", ""]),
         folder, "held")
 
 
@@ -1102,6 +1115,9 @@ def estimate(root, folder, header, netlist, vdd, sessions):
         grouped = {}
         for path, value in devices.items():
             device = path[len("xdut."):].rsplit(".", 1)[0]
+            # the pair and tail reach the gate through their capacitances, and their stage run counts them
+            if name == "gate" and not any(path.startswith("xdut." + prefix) for prefix in groups["limiter_input"]):
+                continue
             grouped[device] = grouped.get(device, 0.0) + integrate(frequency, value * shape)
         node_terms[name] = float(sum(grouped.values()))
         ranked = sorted(grouped.items(), key=lambda item: -item[1])[:3]

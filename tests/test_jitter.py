@@ -92,7 +92,7 @@ def test_held_response_reads_every_node():
     period = 5e-9
     vdd = 1.8
     steps, windows = jitter.held_schedule(period)
-    time = np.arange(0, windows[-1][1] + 1e-9, 1e-12)
+    time = np.arange(0, windows["gate"][1] + 1e-9, 1e-12)
     # each node moves the edges by its own amount; ctl2 moves rising edges later and falling edges earlier
     moves = {name: (index + 1) * 5e-12 * (-1) ** index for index, name in enumerate(jitter.MOVED)}
 
@@ -167,11 +167,16 @@ def test_edge_classes_by_phase():
 
 def test_held_windows_end_before_each_move():
     steps, windows = jitter.held_schedule(5e-9)
-    assert len(windows) == len(jitter.MOVED) + 1 and list(steps) == jitter.MOVED
+    assert list(steps) == jitter.MOVED and set(windows) == set(jitter.MOVED) | {"base", "gate_rest"}
     assert steps["gate"][1] - steps["gate"][0] == pytest.approx(jitter.GATE_DWELL)
-    assert windows[0][1] < min(up for up, _ in steps.values())
-    for (up, down), (start, stop) in zip(steps.values(), windows[1:]):
+    assert windows["base"][1] < min(up for up, _ in steps.values())
+    for name, (up, down) in steps.items():
+        start, stop = windows[name]
         assert up < start < stop < down
+    # the gate rests after the held nodes, and its own reference window lies in that rest
+    rest_start, rest_stop = windows["gate_rest"]
+    assert max(down for name, (_, down) in steps.items() if name != "gate") < rest_start
+    assert rest_stop < steps["gate"][0]
 
 
 # Spectra
