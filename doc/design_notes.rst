@@ -482,8 +482,18 @@ Each stage at its own crossing
    Both loops are then open. ctl1, ctl2 and nbias are held at their settled
    means by ideal sources, and ref1 and the thresholds through a noiseless
    1 milliohm resistor. For each stage an ideal DC current, which adds neither
-   noise nor load, is injected at the stage's input until its output is zero,
-   or vdd / 2 for a CMOS gate. The driver and the load stay real. The delayed
+   noise nor load, is injected at the stage's input. A CML stage with
+   resistive loads is held with its input at the level that the input has
+   when the output crosses in the settled transient, with the sign of a
+   rising output. By then the input has mostly switched (stage 1's gate at
+   about 0.31 V of its 0.37 V, d1's input at about 0.26 V of 0.61 V at tt),
+   so the pair's noise counts less than at balance and the tail's noise,
+   common mode at balance, reaches the output. The XOR's moving input is held
+   likewise, at its level when the output crosses after its edge. The
+   converter and the CMOS gates have high-impedance outputs that a DC
+   operating point with a switched input would rail, so each of them is held
+   at its DC balance instead, with its output at vdd / 2. The driver and the
+   load stay real. The delayed
    interpolator has every tap held at its level at B's crossing, and the tap
    with current that is nearest mid-swing is then trimmed until B is zero,
    because B settles ahead of the transient's crossing once its taps are
@@ -503,7 +513,10 @@ Each stage at its own crossing
    schematic netlists under spice/. Once the core is extracted, the bench
    still splits it on the schematic and scales each part by the ratio of the
    whole core's noise in the extracted netlist to that in the schematic, and
-   it prints that ratio for every core run.
+   it prints that ratio for every core run. The extraction names the output
+   buffer's inner nets flat (``xoutbuf_convert`` for ``xoutbuf.convert``),
+   so the whole-core runs name them that way, and a net that the extraction
+   lacks fails the bench rather than dropping its run.
 
 The limiter's two stages
    The limiter counts as two stages, each at its own output. Stage 1 is
@@ -522,6 +535,17 @@ The limiter's two stages
    into stage 1's output and compares the crossings at both outputs with
    the prediction that each way of counting gives (see Transient check).
 
+   Stage 1 has switched by the time its loaded output crosses, so noise at
+   its input does not reach the edge through the pair's gain at balance,
+   which overstated Rgate's term about threefold. The input network (Rgate,
+   the coupling capacitor and the bias divider on mid) is counted as a slow
+   node instead. Its noise is taken at the gate against mid, and the edges'
+   move per volt of that offset is measured in the held transient, by a
+   1 uA current into the gate and out of mid for 200 ns, compared with a
+   window just before that step. That sensitivity read 5.0 ps per mV RMS
+   over the output edges at tt, with the edges of one direction moving
+   unequally. Stage 1's run counts its pair, tails, loads, trim pair and ref1.
+
 Chain and interpolator
    The bench measures each tap's share of the interpolator's current from B
    with every tap switched. Jitter adds up along the chain, so each cell
@@ -532,7 +556,8 @@ Chain and interpolator
 Loops and slow nodes
    Each loop's filter transfer to ctl1 or ctl2 comes from an .ac run with the
    loop opened at its sense input, and its plant gain from a transient with
-   both loops held, in which ctl1, ctl2 and nbias are moved in turn. The same
+   both loops held, in which ctl1, ctl2 and nbias are moved in turn, and then
+   the limiter's input offset. The same
    run gives every output edge's move per volt of each of these nodes. The
    limiter's noise and ref1's are weighted by the duty loop's sensitivity, and
    the thresholds' and the interpolator's weight devices' (every device that
