@@ -80,13 +80,18 @@ end
 * nbias carries a few mV of ripple from the tail drains, and its filter would keep a single point's
 * error for about 40 us. 40 ns holds at least ten output cycles, which is fewer than whole cycles
 * only by a few percent of that ripple.
+* The mean is taken by hand, since a meas line would print a figure of its own.
 let tfrom = tsettled - 40n
-let nbiasmean = -1
-meas tran nbiasmean avg v(xdut.nbias) from=$&tfrom to=$&tsettled
-if nbiasmean < 0
-  echo "restart: no mean of nbias"
+let last = length(time) - 1
+let before = last - 1
+let step = time[1,$&last] - time[0,$&before]
+let middle = (v(xdut.nbias)[1,$&last] + v(xdut.nbias)[0,$&before]) / 2
+let inside = time[1,$&last] gt tfrom
+if mean(step * inside) <= 0
+  echo "restart: no nbias to average before $&tsettled s"
   quit 1
 end
+let nbiasmean = mean(step * middle * inside) / mean(step * inside)
 alterparam hold40 = $&nbiasmean
 echo "restart: xdut.nbias mean $&nbiasmean"
 alterparam restarted = 1
