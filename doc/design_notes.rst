@@ -107,6 +107,149 @@ Delay loop ripple
    1.37 mV on ctl2. A larger first capacitor and second resistor, within the
    phase budget, bring it to 1.03 mV at ff_hot.
 
+Bias diode flicker on every tail
+   The bias diode, one nfet_01v8 of w = 4, l = 0.5 and the unit of every
+   tail, put 245 nV/rtHz of flicker at 10 kHz on nbias, and every tail
+   mirrored it. The nbias term of the jitter estimate read 514 fs of
+   1457 fs at tt (``signoff sim`` of the jitter bench at tt on commit
+   615a333, extracted core). A diode of 16 times the area (4 in series by 4
+   in parallel) with 10 pF on nbias cut the term to 131 fs but left
+   ``limiter_duty`` at 0.54 to 0.96% at tt, because the bench's 50 uA took
+   longer to charge nbias after enable and the loops lost that time. A
+   1.09 Mohm and 39 pF filter left nbias at 0.82 V 1.08 us after enable.
+   Both trials ran on copies of commit 880d374 with the extracted core.
+
+   The diode is the unit again, so every tail keeps its ratio, and an
+   8 Mohm res_high_po between the diode and nbias makes a pole near 4 kHz
+   with the tail gates. The resistor carries no DC current. A transmission
+   gate shorts it while the doubler is disabled and until a 0.27 Mohm and
+   1 pF timer trips an inverter after enable, so nbias starts from the diode
+   as before. The clamp sits on the diode side and empties nbias through the
+   closed gate, since on nbias its leakage at ff_hot would flow through the
+   filter. Disabling closes the gate at once through run.
+
+   These figures come from ``signoff sim`` on commit f95619e, extracted
+   core, and the block-level ones from hand runs of the bias block alone,
+   loaded by 250 unit tails (about 1000 um of gate), on the same commit.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 46 18 18 18
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Hand-over after enable (hand run)
+        - 0.14 us
+        - 0.18 us
+        - 0.12 us
+      * - nbias within 10 mV of the diode after enable, before and after (hand run)
+        - 51 / 59 ns
+        - 49 / 67 ns
+        - 54 / 61 ns
+      * - nbias from the diode at 0.3 us, bias block alone (hand run)
+        - +0.02 mV
+        - -0.53 mV
+        - +0.62 mV
+      * - nbias from the diode at 0.3 us / 1.2 us in the doubler (enable bench with nbias saved)
+        - -0.66 / -0.81 mV
+        - -0.65 / -0.79 mV
+        - -0.21 / -0.24 mV
+      * - Tail current per mV of nbias (hand run)
+        - 0.84%
+        - 0.98%
+        - 0.74%
+
+   In the doubler nbias moves by a further 0.5 mV between 0.2 and 0.5 us,
+   while ctl1 and ctl2 settle. Each loop shifts the drains of the tails that
+   it steers, and their gate-drain capacitance carries that step onto nbias,
+   which the filter now holds instead of the diode taking it back. The
+   offset of 0.8 mV leaves every tail about 0.8% low, the same for all of
+   them, and it decays over the filter's 40 us. Leakage through the filter
+   offsets nbias by 27 uV at ff_hot (hand run).
+
+   The rows that the start touches are given below, all on the extracted
+   core. The figures before come from the release run of commit ba3fcad,
+   whose circuit commit 615a333 keeps, except the supply and jitter
+   figures, which come from ``signoff sim`` on commit 615a333.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 28 16 16
+
+      * - Row or figure
+        - Corner and points
+        - Before
+        - After
+      * - ``limiter_duty``, worst of 12 points
+        - ff_hot, 125 MHz, 45%
+        - 0.315%
+        - 0.333%
+      * - ``output_duty``, worst of 12 points
+        - ss_cold, 200 MHz, 55%
+        - 0.443%
+        - 0.442%
+      * - ``limiter_duty`` / ``output_duty``, worst at tt
+        - tt, all four points
+        - not taken
+        - 0.163% / 0.367%
+      * - ``duty_loop_overshoot``
+        - ss_cold, 200 MHz
+        - 9.35%
+        - 9.05%
+      * - ``doubles_corners``
+        - ss_cold, 125 MHz, 200 mV
+        - 2
+        - 2
+      * - ``supply_current``
+        - tt
+        - 15.219 mA
+        - 15.170 mA
+      * - Jitter estimate, nbias term / added jitter
+        - tt
+        - 514 / 1457 fs
+        - 95 / 1376 fs
+
+   The settle, func and jitter figures after the change come from
+   ``signoff sim`` on commit f95619e, and the step and supply figures from
+   commit 311fcae (see nbias moved by the restart, below). Of the 95 fs left
+   at nbias, the filter resistor's own thermal noise makes 78 fs and the
+   diode 38 fs, so a larger resistor or more capacitance on nbias would
+   lower it further, at the cost of area or start-up time. The CML output's
+   added jitter at tt falls from 1239 to 1139 fs.
+
+Slow bypass at ss_cold
+   With nbias at 0.88 V under a 1.62 V supply, a transmission gate of w = 4
+   lvt devices still had a few kohm, and nbias came within 1 mV of the diode
+   0.16 us after enable, against 0.06 us without the filter (hand run on a
+   copy of commit f95619e). Both devices are now wider (nfet w = 8, pfet
+   w = 16), which gives 0.10 us.
+
+Hand-over kick
+   Opening the gate leaves its channel and overlap charge on nbias, and the
+   filter then holds that error for its 40 us. A w = 10 nfet beside a w = 4
+   pfet, switched by plain inverters, kicked nbias by -1.3 mV at ss_cold
+   (hand run on a copy of commit f95619e). The two gates now ramp through
+   0.1 Mohm and 0.2 pF, so most of the channel charge drains into the diode,
+   and the pfet has twice the nfet's width, so the two overlap charges
+   largely cancel. The table above gives what is left. The cancellation
+   cannot be exact at every corner, because each gate's swing after its
+   device turns off follows nbias and the thresholds.
+
+nbias moved by the restart
+   The restarted benches first left nbias to the operating point, which puts
+   it exactly on the diode, 0.8 mV above where the settled doubler holds
+   it, and the restart then kicked it up by another 0.4 mV that the filter
+   kept. ``supply_current`` read 15.261 mA at tt against 15.219 mA before,
+   and nbias sat 0.37 mV above the diode in its window (``signoff sim`` of
+   the supply bench on commit f95619e, nbias saved). ``duty_loop_overshoot``
+   read 8.92% at ss_cold and 200 MHz on the same commit. The restart now holds nbias at its
+   mean over the last 40 ns of settling rather than at its last point,
+   since nbias carries a few mV of ripple from the tail drains. The supply
+   bench then read 15.170 mA, with nbias held 0.82 mV below the diode, and
+   ``duty_loop_overshoot`` 9.05% (``signoff sim`` on commit 311fcae).
+
 Whole doubler
 -------------
 

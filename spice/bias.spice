@@ -21,7 +21,7 @@ xdiode reference reference vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=
 xfilter reference nbias vss sky130_fd_pr__res_high_po w=0.35 l=8200 $ 8 Mohm into about 5 pF of tail gates
 
 * Time the hand-over from enable
-xdelayr run delayed vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.27 Mohm, hand-over about 0.2 us after enable
+xdelayr run delayed vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.27 Mohm, hand-over 0.12 to 0.18 us after enable
 xdelayc delayed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xwaitingp waiting delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, slow input
 xwaitingn waiting delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, slow input
@@ -45,7 +45,7 @@ xslowcn switchn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 20 ns with the resist
 xslowp filtering switchp vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 0.1 Mohm
 xslowcp switchp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 20 ns with the resistor
 xshortn reference switchn nbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for gate drive at 1.62 V
-xshortp reference switchp nbias vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for gate drive at 1.62 V
+xshortp reference switchp nbias vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt for gate drive at 1.62 V, twice the nfet so that their charges cancel
 
 * Park bench current and clamp tails
 * The bench current is sunk to vss while disabled so that ibias never floats toward vdd.
