@@ -77,7 +77,9 @@ def step(folder, column):
     time, wave = waveform.load(os.path.join(folder, "wave.txt"), [column])
     overshoot = waveform.overshoot_pct(time, wave[column], period, step_time, stop, window)
     drift = waveform.pre_step_drift_pct(time, wave[column], period, step_time, stop, window)
-    return [("overshoot_pct", overshoot), ("pre_step_drift_pct", drift)]
+    slope = waveform.final_slope_pct_per_us(time, wave[column], period, step_time, stop, window)
+    return [("overshoot_pct", overshoot), ("pre_step_drift_pct", drift),
+            ("final_slope_pct_per_us", slope)]
 
 
 def supply(folder):

@@ -156,6 +156,25 @@ def pre_step_drift_pct(time, value, period, step_time, stop, settle_window):
     return abs(slope * settle_window) / abs(change) * 100
 
 
+def final_slope_pct_per_us(time, value, period, step_time, stop, settle_window):
+    """Slope over settle_window ending at stop, from a straight-line fit, in % of the step's change per us.
+
+    Positive while the trace still moves toward its final value in the step's
+    direction, negative while it creeps back after an overshoot.
+    """
+    grid, smooth = cycle_mean(time, value, period, time[0], stop)
+    before = smooth[(grid > step_time - settle_window) & (grid <= step_time)]
+    inside = grid > stop - settle_window
+    if len(before) == 0 or np.count_nonzero(inside) < 2 or grid[-1] <= step_time:
+        raise MeasureError("step window has no samples")
+    slope = np.polyfit(grid[inside], smooth[inside], 1)[0]
+    change = smooth[inside].mean() - before.mean()
+    # rounding in the running mean leaves a flat trace some 1e-16 V of change
+    if abs(change) < 1e-9:
+        raise MeasureError("the step moved nothing")
+    return slope * 1e-6 * np.sign(change) / abs(change) * 100
+
+
 def rms_sum(values):
     """Root of the sum of squares."""
     values = np.asarray(values, dtype=float)

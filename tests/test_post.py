@@ -108,3 +108,4 @@ def test_step_reports_overshoot_and_drift(tmp_path):
     named = figures(post.BENCHES["delay_step"](str(tmp_path)))
     assert named["overshoot_pct"] == [pytest.approx(0.0, abs=1e-9)]
     assert named["pre_step_drift_pct"] == [pytest.approx(0.0, abs=1e-6)]
+    assert named["final_slope_pct_per_us"] == [pytest.approx(0.0, abs=1e-6)]

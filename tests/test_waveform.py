@@ -200,6 +200,33 @@ def test_pre_step_drift_flat():
     assert waveform.pre_step_drift_pct(time, value, PERIOD, step_time, 4e-6, 0.3e-6) < 0.01
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("creep", [-5e-3, 5e-3])
+def test_final_slope_known(direction, creep):
+    # a 50 mV step that creeps by 5 mV/us over its last 0.5 us, back or onward
+    time = np.linspace(0, 2e-6, 20001)
+    step_time = 1e-6
+    late = np.clip(time - 1.5e-6, 0, None) / 1e-6
+    value = np.where(time < step_time, 0.9, 0.9 + direction * (0.05 + creep * late))
+    measured = waveform.final_slope_pct_per_us(time, value, PERIOD, step_time, 2e-6, 0.1e-6)
+    change = 0.05 + creep * 0.45
+    assert measured == pytest.approx(creep / change * 100, rel=0.02)
+
+
+def test_final_slope_settled():
+    time, value, step_time = step_response(-1, 0.05)
+    assert abs(waveform.final_slope_pct_per_us(time, value, PERIOD, step_time, 4e-6, 0.1e-6)) < 0.01
+
+
+def test_final_slope_needs_a_step():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(MeasureError):
+        waveform.final_slope_pct_per_us(time, np.full_like(time, 0.9), PERIOD, 1e-6, 2e-6, 0.1e-6)
+    with pytest.raises(MeasureError):
+        waveform.final_slope_pct_per_us(time, 0.9 + 0.05 * (time > 1e-6), PERIOD, 2.5e-6, 2e-6,
+                                        0.1e-6)
+
+
 def test_rms_sum():
     assert waveform.rms_sum([300e-15, 400e-15]) == pytest.approx(500e-15)
     assert waveform.rms_sum([400e-15, 300e-15]) == pytest.approx(500e-15)
