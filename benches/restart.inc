@@ -10,13 +10,13 @@
 * The loops, their sensing filters, the limiter, the chain and the outputs restart where settling left
 * them, so the first cycles after the restart barely kick either integrator. The core's inner nodes are
 * left to the operating point, since the extracted core names them otherwise; their kick of a few mV on
-* ctl2 dies within the lead-in. hold1 to hold39 follow the list held below, in order, and hold40 to
-* hold43 the list thresholds. A renamed node makes the .ic line fail, which voids the run.
+* ctl2 dies within the lead-in. hold1 to hold40 follow the list held below, in order, and hold41 to
+* hold44 the list thresholds. A renamed node makes the .ic line fail, which voids the run.
 .param hold1=0 hold2=0 hold3=0 hold4=0 hold5=0 hold6=0 hold7=0 hold8=0 hold9=0 hold10=0
 .param hold11=0 hold12=0 hold13=0 hold14=0 hold15=0 hold16=0 hold17=0 hold18=0 hold19=0 hold20=0
 .param hold21=0 hold22=0 hold23=0 hold24=0 hold25=0 hold26=0 hold27=0 hold28=0 hold29=0 hold30=0
 .param hold31=0 hold32=0 hold33=0 hold34=0 hold35=0 hold36=0 hold37=0 hold38=0 hold39=0 hold40=0
-.param hold41=0 hold42=0 hold43=0
+.param hold41=0 hold42=0 hold43=0 hold44=0
 .ic v(xdut.ctl1)={hold1} v(xdut.ref1)={hold2} v(xdut.xduty.pdivide)={hold3} v(xdut.xduty.ndivide)={hold4}
 + v(xdut.xduty.psense)={hold5} v(xdut.xduty.nsense)={hold6} v(xdut.xduty.common)={hold7}
 .ic v(xdut.ctl2)={hold8} v(xdut.xdelay.sense)={hold9} v(xdut.xdelay.reference)={hold10}
@@ -29,7 +29,8 @@
 + v(xdut.t5p)={hold30} v(xdut.t5n)={hold31} v(xdut.t6p)={hold32} v(xdut.t6n)={hold33}
 .ic v(out_p)={hold34} v(out_n)={hold35} v(out_cmos)={hold36} v(buffered)={hold37}
 + v(nextp)={hold38} v(nextn)={hold39}
-.ic v(xdut.th1)={hold40} v(xdut.th2)={hold41} v(xdut.th3)={hold42} v(xdut.th4)={hold43}
+.ic v(xdut.xdelay.integral)={hold40}
+.ic v(xdut.th1)={hold41} v(xdut.th2)={hold42} v(xdut.th3)={hold43} v(xdut.th4)={hold44}
 
 .control
 set num_threads=1
@@ -43,6 +44,7 @@ set held = ( $held xdut.xlimiter.lift1 xdut.xlimiter.lift2 xdut.limp xdut.limn )
 set held = ( $held xdut.t1p xdut.t1n xdut.t2p xdut.t2n xdut.t3p xdut.t3n )
 set held = ( $held xdut.t4p xdut.t4n xdut.t5p xdut.t5n xdut.t6p xdut.t6n )
 set held = ( $held out_p out_n out_cmos buffered nextp nextn )
+set held = ( $held xdut.xdelay.integral )
 set thresholds = ( xdut.th1 xdut.th2 xdut.th3 xdut.th4 )
 
 * Start settling from the disabled state
