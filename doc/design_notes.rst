@@ -107,6 +107,24 @@ Delay loop ripple
    1.37 mV on ctl2. A larger first capacitor and second resistor, within the
    phase budget, bring it to 1.03 mV at ff_hot.
 
+Delay loop ota in triode at ss_cold
+   The delay loop's sense and reference first sat at vdd / 2, which is
+   0.81 V at ss_cold. There the ota's tail had 132 mV across it against a
+   saturation voltage of 143 mV and carried 13.6 uA. Both inputs now sit at
+   5/8 of vdd, near the duty loop's 0.7 (vdd - 0.25 V). The sense node takes
+   the output through two 14 kohm units in parallel, vdd through one and a
+   half units and vss through two units in series, so its gain from the
+   output average stays 1/2 and its source resistance stays 3.5 kohm. The
+   reference divides vdd by one and a half units over two and a half. With
+   the output average at vdd / 2, an operating point of the loop alone at
+   ss_cold gives the tail 292 mV against 143 mV and 15.8 uA, and the tail
+   gains about 1 uA at tt and 0.7 uA at ff_hot. Note that out_cmos now sinks
+   more current into the sense network in its low state than it sources in
+   its high state (about 180 against 110 uA at ff_hot, where it was 140 uA
+   both ways), so the driver's two on-resistances no longer cancel in the
+   sensed average. The output duty figures under Delay loop overshoot of 11%
+   at ff_hot and 200 MHz include that.
+
 Whole doubler
 -------------
 
@@ -218,7 +236,131 @@ Delay loop overshoot of 11% at ff_hot and 200 MHz
    integrator from 16 to 20 pF (above), the step taken after both loops have
    settled (the README's restart), and the threshold filters taken out
    (below). A larger integrator would slow the start from enable, which the
-   ``output_duty`` row holds at 1 us. The row stays open.
+   ``output_duty`` row holds at 1 us.
+
+   The fourth attempt found the cause in the plant. At ff_hot and 200 MHz
+   ctl2 locks next to th1, and pair 2 of the ladder passes on only a few
+   percent of what pair 1 hands it. The leg for tap 4 then carries well
+   under 1 uA through the pass2 mirror, fold2, the source of pair 3 and the
+   stay3 mirror into bump4. A hand run of the ladder and the delayed
+   interpolator alone at ff_hot put bump4 at 0.57 V against 0.81 and 0.84 V
+   on bumps 2 and 3, and tap 4's tail at 51 uA against 534 and 614 uA.
+   After a 5 mV step of ctl2, each of those five nodes added 12 to 36 ns to
+   the response at bump4, 109 ns to 63% in all, and the extraction adds 35
+   to 75 fF of wiring to each. With that wiring added, the weighted tap
+   moved by 58% of its final change within 20 ns, 83% within 100 ns and
+   98% within 200 ns. Tap 4 carries that much of the slope because it sits
+   2d from tap 2. The loop drives ctl2 past lock while the
+   leg catches up and then creeps back, so the response shows one overshoot
+   and no ringing: at the end of the ff_hot run at 200 MHz, ctl2 still fell
+   at 5.9% of the step's change per us.
+
+   The loop now has a stabilising zero, whose proportional path sets ctl2 on
+   the fast part of the plant's answer before the late part arrives. The
+   integrator is 15 pF behind a 3.3 kohm res_high_po, and 5 pF from ctl2 to
+   vss holds the ripple, which keeps 20 pF at low frequencies and puts the
+   zero near 3.2 MHz. Trials on the way, each a ``signoff sim`` run on the
+   extracted core with the sense network of the previous heading:
+
+   * 2.5 kohm in front of the whole 20 pF, with 5 pF on ctl2, read 0.07% at
+     ff_hot and 200 MHz and 0.27% output duty error at ss_cold, 55% and
+     200 MHz, but left 3.1 mV of ripple (peak to peak) on ctl2 against
+     0.9 mV before. Each ripple figure is the peak to peak of the step
+     bench's ctl2 over 20 input cycles, with its trend taken out.
+   * 10 pF on ctl2 instead of 5 pF, with the same 2.5 kohm and 20 pF, held
+     the overshoot at 0.07% and the ripple at 1.75 mV, but the output duty
+     error at ff_hot and 125 MHz reached 1.00% (45% input) and 1.02% (55%)
+     at 1 us. The enable bench showed why: ctl2 has to climb from the tap 3
+     preset at 0.88 V to 1.09 V there, the ota slewed 30 pF at about
+     0.5 V/us, and ctl2 was still 13 mV short at 1 us. The integrator and
+     the ripple capacitor now add up to the old 20 pF.
+   * With the loop as it now stands, a first sensing capacitor of 2.4 pF
+     instead of 0.8 pF cut the ripple
+     only from 4.6 to 3.3 mV at ff_hot and 125 MHz, because most of the
+     ripple on ctl2 does not come through the sensing filter. It was not
+     kept.
+
+   These trials ran on working copies of commit e6f73d6. Two cures at the
+   source were tried in hand runs of the same ladder, and neither was kept.
+   Mirrors of half the width (pfet w = 16, nfet w = 8, l = 2) brought 99%
+   of the response in at 133 ns instead of 181 ns without the wiring, at
+   the cost of 1.4 times the flicker noise of each mirror in the split.
+   Twice the steering current (50 uA, with bump diodes twice as wide on
+   half the resistance) brought it in at 115 ns instead of 217 ns with the
+   wiring, but at ss_cold with ctl2 at 0.3 vdd it leaves steer1 at 89 mV,
+   puts the first steering tail into triode (89 mV against a saturation
+   voltage of 139 mV) and drops tap 2's tail from 811 to 717 uA, at the end
+   of the range where ``delay_low_end`` keeps 1 deg of margin. Either needs
+   the delay bench's rows again at every corner.
+
+   The figures below come from ``signoff sim`` on the extracted core. The
+   runs before the change are on the circuit of commit 615a333, and
+   ``final_slope_pct_per_us`` of those runs was read by the measurement of
+   commit e6f73d6 from the same waveforms. The runs after the change are on
+   commit e2c477c. ``final_slope_pct_per_us`` is ctl2's slope over the last
+   100 ns in percent of the step's change per us, positive while ctl2 still
+   moves toward its final value.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 12 14 14 14 14
+
+      * - Corner
+        - f_in (MHz)
+        - Overshoot before (%)
+        - Final slope before (%/us)
+        - Overshoot after (%)
+        - Final slope after (%/us)
+      * - tt
+        - 125
+        - 2.80
+        - -7.5
+        - 0.12
+        - -2.1
+      * - tt
+        - 200
+        - 7.35
+        - -15.4
+        - 4.15
+        - -6.5
+      * - ss_cold
+        - 125
+        - 1.30
+        - -5.5
+        - 0.07
+        - 1.7
+      * - ss_cold
+        - 200
+        - 0.06
+        - -0.5
+        - 0.07
+        - 1.6
+      * - ff_hot
+        - 125
+        - 0.19
+        - 5.0
+        - 0.24
+        - 4.8
+      * - ff_hot
+        - 200
+        - 11.22
+        - -5.9
+        - 1.13
+        - -1.9
+
+   On commit e2c477c the output duty error 1 us after enable (``settle``)
+   reads 0.06 to 0.08% at tt, 0.08 to 0.20% at ss_cold and 0.03 to 0.42%
+   at ff_hot, worst at ff_hot, 125 MHz and 55% input, where the loop is
+   slowest. The release run of commit ba3fcad read 0.44% at worst, at
+   ss_cold, 200 MHz and 55% input, which now reads 0.20%. The ripple on
+   ctl2 in the step runs after the change is 2.0 to 4.8 mV peak to peak,
+   against 0.6 to 1.5 mV before, largest at 125 MHz. On the same commit the
+   4 f_in spur (``spur`` with no mismatch sample, at both band ends and both
+   temperature ends) reads 34.6 dBc at worst at ss_cold (100 C and
+   200 MHz), 0.6 dB below the release run's figure there, and 42.1 dBc at
+   worst at ff_hot (100 C and 125 MHz). ``duty_loop_overshoot`` at ss_cold
+   and 200 MHz reads 9.35%, as in the release run. The row is met at every
+   corner and both band ends.
 
 Jitter bench ran .noise on a disabled doubler
    The harness's enable source was a PWL that starts at 0 V, and .noise takes
