@@ -357,10 +357,18 @@ Delay loop overshoot of 11% at ff_hot and 200 MHz
    against 0.6 to 1.5 mV before, largest at 125 MHz. On the same commit the
    4 f_in spur (``spur`` with no mismatch sample, at both band ends and both
    temperature ends) reads 34.6 dBc at worst at ss_cold (100 C and
-   200 MHz), 0.6 dB below the release run's figure there, and 42.1 dBc at
-   worst at ff_hot (100 C and 125 MHz). ``duty_loop_overshoot`` at ss_cold
-   and 200 MHz reads 9.35%, as in the release run. The row is met at every
-   corner and both band ends.
+   200 MHz), 0.6 dB below the release run's figure there, 42.1 dBc at worst
+   at ff_hot (100 C and 125 MHz) and 46.4 dBc at worst at tt (-40 C and
+   200 MHz). ``duty_loop_overshoot`` at ss_cold reads 9.35% at 200 MHz, as
+   in the release run, and 0.44% at 125 MHz. The supply current at tt reads
+   15.19 mA. The row is met at every corner and both band ends.
+
+   The zero's resistor and the ota's noise now reach ctl2 through 3.3 kohm
+   above the zero's frequency. The jitter bench at tt on commit e2c477c
+   reads 98 fs for ctl2, 180 fs for the delayed interpolator's weight
+   devices and 1464 fs in all, with the delay loop at 1.11 MHz and
+   90 degrees of phase margin. The same bench read 70 fs, 214 fs, 1457 fs,
+   1.00 MHz and 80 degrees on commit 7a9d8d1 (see Jitter estimate).
 
 Jitter bench ran .noise on a disabled doubler
    The harness's enable source was a PWL that starts at 0 V, and .noise takes
