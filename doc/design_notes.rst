@@ -360,8 +360,9 @@ Delay loop overshoot of 11% at ff_hot and 200 MHz
    200 MHz), 0.6 dB below the release run's figure there, 42.1 dBc at worst
    at ff_hot (100 C and 125 MHz) and 46.4 dBc at worst at tt (-40 C and
    200 MHz). ``duty_loop_overshoot`` at ss_cold reads 9.35% at 200 MHz, as
-   in the release run, and 0.44% at 125 MHz. The supply current at tt reads
-   15.19 mA. The row is met at every corner and both band ends.
+   in the release run, and 0.44% at 125 MHz. ``fin_spur_40`` at tt reads
+   40.25 dBc at 200 MHz and 41.46 dBc at 125 MHz, and the supply current at
+   tt reads 15.19 mA. The row is met at every corner and both band ends.
 
    The zero's resistor and the ota's noise now reach ctl2 through 3.3 kohm
    above the zero's frequency. The jitter bench at tt on commit e2c477c
