@@ -121,9 +121,9 @@ Delay loop ota in triode at ss_cold
    gains about 1 uA at tt and 0.7 uA at ff_hot. Note that out_cmos now sinks
    more current from the sense network in its low state than it sources
    into it in its high state (about 180 against 110 uA at ff_hot, where it
-   was 140 uA both ways), so the driver's two on-resistances no longer cancel in the
-   sensed average. The output duty figures under Delay loop overshoot of 11%
-   at ff_hot and 200 MHz include that.
+   was 140 uA both ways), so the driver's two on-resistances no longer
+   cancel in the sensed average. The output duty figures under Delay loop
+   overshoot of 11% at ff_hot and 200 MHz include that.
 
 Whole doubler
 -------------
