@@ -59,11 +59,13 @@ LOOP_NAMES = ["duty_current_limit", "duty_capacitance", "duty_pole1", "duty_pole
               "delay_current_limit", "delay_capacitance", "delay_pole1", "delay_pole2"]
 
 # Each ota's inputs, the nets whose mean is its inputs' level at lock, its output source and its integrator
+# The delay loop's integrator is two capacitors split by its stabilising zero's resistor. The model takes
+# their sum as a plain integrator, since the zero shapes the settling only.
 OTAS = {
     "duty": {"inputs": ("xdut.xduty.psense", "xdut.xduty.nsense"), "centre": ("xdut.xduty.psense", "xdut.xduty.nsense"),
-             "hold": "vhold1", "integrator": "c.xdut.xduty.xintegrator.c1"},
+             "hold": "vhold1", "integrator": ("c.xdut.xduty.xintegrator.c1",)},
     "delay": {"inputs": ("xdut.xdelay.senseota", "xdut.xdelay.referenceota"), "centre": ("xdut.xdelay.referenceota",),
-              "hold": "vhold2", "integrator": "c.xdut.xdelay.xintegrator.c1"},
+              "hold": "vhold2", "integrator": ("c.xdut.xdelay.xintegrator.c1", "c.xdut.xdelay.xripple.c1")},
 }
 LIMIT_SPLIT = 0.1
 
@@ -441,7 +443,8 @@ def block_runs(root, folder, header, netlist, vdd, sessions):
     ref1, tap3 = session.values("v(xdut.ref1)", "v(xdut.tap3)")
     print(f"model: presets ctl1 {ref1:.4f} V, ctl2 {tap3:.4f} V", flush=True)
     levels = {name: session.values(*[f"v({net})" for net in ota["centre"]]) for name, ota in OTAS.items()}
-    capacitances = {name: session.values(f"@{ota['integrator']}[capacitance]")[0] for name, ota in OTAS.items()}
+    capacitances = {name: sum(session.values(*[f"@{part}[capacitance]" for part in ota["integrator"]]))
+                    for name, ota in OTAS.items()}
     limits = loop_constants(root, folder, header, netlist, ref1, tap3, levels, capacitances, sessions, "limits_preset")
 
     # path table over ctl2

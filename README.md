@@ -72,7 +72,7 @@ These figures come from `signoff run signoff/core.toml` in the CI run of commit 
 The model bench (`model`, `measure/model.py`) takes every parameter from the transistors at the row's corner and sample, and compares the model with a spur run of the same sample:
 
 1. It starts `benches/spur.sp`, unchanged, on the sample, in the background.
-2. It runs the whole netlist with ctl1 and ctl2 held by the bench, so that every block's devices carry that sample's mismatch values (ngspice draws them in netlist order, and the held sources draw none), and takes each block's edges at its own input and output nets. 13 points over ctl2 give the path table. Pairs of points 5 mV of ctl1 and 10 mV of ctl2 apart are then moved toward lock, and the last pair gives the limiter's slope, the delays, both outputs' offsets and the loops' gains and targets. Each point starts from its own operating point, and each ota's current is read in an operating point with that point's sensed averages held on t1p, t1n and out_cmos (see the design notes). Each ota's current limit is read in two more operating points, with its inputs held 100 mV apart each way around their level at lock and ctl1 and ctl2 at the lock pair's values, and each integrator's capacitance is read from the kit's model at the run's corner. The sense filters' poles (10.9 and 10.4 ns in the duty loop, 2.8 and 3.5 ns in the delay loop, from the loop netlists at tt) and the rails that clamp ctl1 and ctl2 (vss and vdd) stay fixed in `measure/model.py`; they shape the model's settling only, not its settled spur.
+2. It runs the whole netlist with ctl1 and ctl2 held by the bench, so that every block's devices carry that sample's mismatch values (ngspice draws them in netlist order, and the held sources draw none), and takes each block's edges at its own input and output nets. 13 points over ctl2 give the path table. Pairs of points 5 mV of ctl1 and 10 mV of ctl2 apart are then moved toward lock, and the last pair gives the limiter's slope, the delays, both outputs' offsets and the loops' gains and targets. Each point starts from its own operating point, and each ota's current is read in an operating point with that point's sensed averages held on t1p, t1n and out_cmos (see the design notes). Each ota's current limit is read in two more operating points, with its inputs held 100 mV apart each way around their level at lock and ctl1 and ctl2 at the lock pair's values, and each integrator's capacitance is read from the kit's model at the run's corner (the delay loop's as the sum of the two capacitors on either side of its stabilising zero, which the model leaves out). The sense filters' poles (10.9 and 10.4 ns in the duty loop, 2.8 and 3.5 ns in the delay loop, from the loop netlists at tt) and the rails that clamp ctl1 and ctl2 (vss and vdd) stay fixed in `measure/model.py`; they shape the model's settling only, not its settled spur.
 3. It runs the model on those parameters and prints `fin_spur_error_db`, the model's and the transistors' f_in spur on each output and the worse of the two, both 4 f_in spurs, and the model's and the transistors' settled ctl1 and ctl2. The model never reads the spur run.
 
 The `model_fin_spur` row runs at tt on two samples. The model bench was also run by `signoff sim` at ss_cold and ff_hot on two samples each, on commit 168397a, whose model bench is the same as ba3fcad's:
