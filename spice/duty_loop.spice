@@ -28,7 +28,7 @@ xintegrator ctl1 vss sky130_fd_pr__cap_mim_m3_1 w=66.7 l=66.7 $ 9 pF sets the un
 * A whole ota with tied inputs has a 1 Mohm output and takes about 0.5 us to recover from the enable step.
 xcommonp pdivide common vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, fast common mode for the replica
 xcommonn ndivide common vss sky130_fd_pr__res_high_po w=1 l=60.4 $ 20 kohm, fast common mode for the replica
-xreplicatail replicatail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half the ota tail, 7.2 to 8.9 uA over the corners
+xreplicatail replicatail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ half the ota tail, 6.9 to 9.0 uA over the corners
 xreplicainput ref1 common replicatail vss sky130_fd_pr__nfet_01v8 w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ same as the ota input
 xreplicadiode ref1 ref1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as the ota mirror
 

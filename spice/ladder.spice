@@ -4,7 +4,7 @@
 
 * Divide vdd into 27 equal units
 * th1 at 11, tap3 at 12, th2 at 13, th3 at 15 and th4 at 17 units
-* 60 uA string, shared by both interpolators so that the dummy sees the same thresholds
+* 49 uA string at tt, shared by both interpolators so that the dummy sees the same thresholds
 xladder1 ladder1 vss vss sky130_fd_pr__res_high_po w=1 l=3
 xladder2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=1 l=3
 xladder3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=1 l=3
