@@ -55,7 +55,7 @@ Xbuffer out_cmos 0 0 vload vload buffered sky130_fd_sc_hd__clkbuf_4
 
 .control
 set num_threads=1
-save v(xcore.xxor.tail) v(out_cmos)
+save v(xcore.xxor.tail) v(xcore.xoutbuf.convert_tail) v(out_cmos)
 let period = 1/fin
 let tstop = 8*period
 let tstep = 2e-12
@@ -77,16 +77,19 @@ if rise1 < 0 or rise2 < 0 or rise3 < 0 or rise4 < 0
   quit 1
 end
 
-* Measure the least tail voltage over the last two whole cycles
+* Measure the least tail voltages over the last two whole cycles
 let tail_min = -1
+let convert_min = -1
 meas tran tail_min min v(xcore.xxor.tail) from=$&settle to=$&tstop
-if tail_min < 0
+meas tran convert_min min v(xcore.xoutbuf.convert_tail) from=$&settle to=$&tstop
+if tail_min < 0 or convert_min < 0
   echo "no tail voltage"
   quit 1
 end
 let output_period = (rise4 - rise1)/3
 echo "output period $&output_period"
 echo "xor_tail_v = $&tail_min"
+echo "converter_tail_v = $&convert_min"
 .endc
 
 .end

@@ -44,6 +44,15 @@ Xdriveb gate_bp gate_bn bp bn nbias vdd_drive 0 driver
 Xxor ap an bp bn xorp xorn nbias vdd_xor 0 xor
 Xoutbuf xorp xorn run outp outn out_cmos nbias vdd_buffer 0 outbuf
 
+* Load with the drawn routes
+* Each net's whole capacitance in the core's joined extraction, taken to ground
+Cwire_ap ap 0 116.4f
+Cwire_an an 0 141.6f
+Cwire_bp bp 0 235.6f
+Cwire_bn bn 0 255.0f
+Cwire_xorp xorp 0 138.5f
+Cwire_xorn xorn 0 126.5f
+
 * Load with next CML stage
 Xnextp nextn outp nexttail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xnextn nextp outn nexttail 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -56,7 +65,7 @@ Xclockbuffer out_cmos 0 0 vload vload clock sky130_fd_sc_hd__clkbuf_4
 
 .control
 set num_threads=1
-save v(xxor.tail) v(xorp) v(xorn) v(outp) v(outn) v(out_cmos) i(vxor) i(vbuffer)
+save v(xxor.tail) v(xoutbuf.convert_tail) v(xorp) v(xorn) v(outp) v(outn) v(out_cmos) i(vxor) i(vbuffer)
 let period = 1/fin
 let tstop = 8*period
 let tstep = 2e-12
@@ -65,7 +74,9 @@ tran $&tstep $&tstop 0 $&tstep
 
 * Measure tail headroom over the last cycle
 let tail_min = -1
+let convert_min = -1
 meas tran tail_min min v(xxor.tail) from=$&settle to=$&tstop
+meas tran convert_min min v(xoutbuf.convert_tail) from=$&settle to=$&tstop
 
 * Measure output duty over one input period
 let half = vdd/2
@@ -83,8 +94,24 @@ if rise1 < 0 or fall1 < 0 or rise2 < 0 or fall2 < 0 or rise3 < 0
   echo "out_cmos does not toggle"
   quit 1
 end
-if tail_min < 0
+if tail_min < 0 or convert_min < 0
   echo "no tail voltage"
+  quit 1
+end
+
+* Measure the CML output's duty over the same input period
+let cml_rise1 = -1
+let cml_fall1 = -1
+let cml_rise2 = -1
+let cml_fall2 = -1
+let cml_rise3 = -1
+meas tran cml_rise1 when v(outp)=v(outn) rise=1 from=$&settle
+meas tran cml_fall1 when v(outp)=v(outn) fall=1 from=$&cml_rise1
+meas tran cml_rise2 when v(outp)=v(outn) rise=1 from=$&cml_fall1
+meas tran cml_fall2 when v(outp)=v(outn) fall=1 from=$&cml_rise2
+meas tran cml_rise3 when v(outp)=v(outn) rise=1 from=$&cml_fall2
+if cml_rise1 < 0 or cml_fall1 < 0 or cml_rise2 < 0 or cml_fall2 < 0 or cml_rise3 < 0
+  echo "out_p and out_n do not toggle"
   quit 1
 end
 
@@ -101,12 +128,16 @@ let xor_ma = -1e3*xor_supply
 let buffer_ma = -1e3*buffer_supply
 echo "xor swing $&xor_swing out_p swing $&out_swing xor current_ma $&xor_ma outbuf current_ma $&buffer_ma"
 let tail_v = tail_min
+let converter_tail_v = convert_min
 let duty_pct = 100*((fall1 - rise1) + (fall2 - rise2))/(rise3 - rise1)
 let pulse1_pct = 200*(fall1 - rise1)/(rise3 - rise1)
 let pulse2_pct = 200*(fall2 - rise2)/(rise3 - rise1)
 echo "pulse widths $&pulse1_pct $&pulse2_pct percent of the output period"
+let cml_duty_pct = 100*((cml_fall1 - cml_rise1) + (cml_fall2 - cml_rise2))/(cml_rise3 - cml_rise1)
 echo "tail_v = $&tail_v"
+echo "converter_tail_v = $&converter_tail_v"
 echo "duty_pct = $&duty_pct"
+echo "cml_duty_pct = $&cml_duty_pct"
 .endc
 
 .end

@@ -1,5 +1,6 @@
 """Join the drawn fingers of each transistor in the core's extraction"""
 
+import re
 import sys
 from collections import OrderedDict
 
@@ -16,6 +17,15 @@ from collections import OrderedDict
 CTHRESH = 0.1e-15
 # Geometry that the fingers of a group add up
 GEOMETRY = ("ad", "pd", "as", "ps")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    """A SPICE value, with or without a scale suffix."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise SystemExit(f"fingers: cannot read value {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2) or ""]
 
 
 def join(lines):
@@ -62,7 +72,7 @@ def join(lines):
         if words and words[0][0] in "Cc":
             if len(words) != 4:
                 raise SystemExit(f"fingers: unparsed capacitor line: {line}")
-            value = float(words[3])
+            value = number(words[3])
             total_c += value
             if value < CTHRESH:
                 dropped += 1
@@ -85,7 +95,7 @@ def device(key, group):
     count = len(group)
     words = [f"XJ{name[1:]}"] + nets + [key[3]]
     for field in GEOMETRY:
-        mean = sum(float(p[field]) for _, _, p in group) / count
+        mean = sum(number(p[field]) for _, _, p in group) / count
         words.append(f"{field}={mean:.6g}")
     words.append(f"w={params['w']}")
     words.append(f"l={params['l']}")

@@ -54,9 +54,10 @@ def spur(folder):
     time, wave = waveform.load(os.path.join(folder, "wave.txt"), ["outd", "cmos"])
     cml_fin = waveform.spur_dbc(time, wave["outd"], fin, int(count), stop, 1)
     cmos_fin = waveform.spur_dbc(time, wave["cmos"], fin, int(count), stop, 1)
+    cml_f4 = waveform.spur_dbc(time, wave["outd"], fin, int(count), stop, 4)
     cmos_f4 = waveform.spur_dbc(time, wave["cmos"], fin, int(count), stop, 4)
     return [("cml_fin_dbc", cml_fin), ("cmos_fin_dbc", cmos_fin),
-            ("fin_dbc", min(cml_fin, cmos_fin)), ("f4_dbc", cmos_f4)]
+            ("fin_dbc", min(cml_fin, cmos_fin)), ("f4_dbc", cmos_f4), ("cml_f4_dbc", cml_f4)]
 
 
 def settle(folder):

@@ -3,9 +3,11 @@
 .subckt outbuf inp inn run outp outn out_cmos nbias vdd vss
 
 * Drive CML output
-* full switching at 0.25 V swing
-Xdrivep outn inp drive_tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-Xdriven outp inn drive_tail vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Driven from square2 and gated, the complementary pair that feeds the CMOS driver, so that the
+* CML output keeps the duty that the delay loop holds on out_cmos.
+* rail-to-rail gates switch 1 mA fully
+Xdrivep outn square2 drive_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdriven outp gated drive_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 1 mA
 Xdrive_tail drive_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 550 ohm, 0.55 V swing
@@ -13,23 +15,37 @@ XRloadp vdd outp vss sky130_fd_pr__res_high_po w=2 l=2.15
 XRloadn vdd outn vss sky130_fd_pr__res_high_po w=2 l=2.15
 
 * Shift converter input down
-* Keep the shift to one low Vgs, or the converter tail runs out of headroom at ss and -40 C.
-* lvt in isolated p-wells, bodies on sources
-Xshiftp vdd inp shiftp shiftp sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xshiftn vdd inn shiftn shiftn sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 0.1 mA
-Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* A fixed IR drop, since a follower's Vgs grows at ss and -40 C, where the tail needs the headroom.
+* 12 kohm at 25 uA, 0.30 V at tt and 0.36 V at ss_cold
+XRshiftp inp shiftp vss sky130_fd_pr__res_high_po w=1 l=20
+XRshiftn inn shiftn vss sky130_fd_pr__res_high_po w=1 l=20
+* 25 uA from long devices for low mismatch
+Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Convert to single ended
-* lvt for tail headroom
-Xconvp mirror shiftp convert_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xconvn convert shiftn convert_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 0.8 mA, which halves the converter's share of the CMOS output's jitter
+* Bypass shifters
+* 0.8 pF, about five times the pair's gate
+XCbypassp inp shiftp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCbypassn inn shiftn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Compare currents
+* Each side's current is mirrored to convert, one side directly and one through fold, so convert
+* swings from rail to rail and the tail follows the higher gate, as the XOR's does. A mirror-loaded
+* pair pulled convert down to its tail, so its tail followed the lower gate and ran out of headroom.
+* lvt in an isolated p-well, body on tail, low Vgs at 0.4 mA each
+Xconvp mirror shiftp convert_tail convert_tail sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+Xconvn balance shiftn convert_tail convert_tail sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* 0.8 mA
 Xconvert_tail convert_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* 0.4 mA each at low Vsg
-Xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xmirror_out convert mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* lvt diodes leave the pair in saturation at 1.62 V and -40 C
+Xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xbalance balance balance vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* half of each side's current
+Xmirror_out convert mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xbalance_out fold balance vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* short devices keep the fold's pole far above the mirror's
+Xfold fold fold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfold_out convert fold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Square up
 * threshold near the middle of the converter's swing, three times the minimum for lower noise at the crossing

@@ -73,3 +73,21 @@ def test_unparsed_transistor_line_fails(tmp_path):
 def test_netlist_without_subcircuit_fails(tmp_path):
     result, _ = run(tmp_path, "* nothing here\n")
     assert result.returncode != 0
+
+
+def test_scaled_values_are_read(tmp_path):
+    # Magic writes a long perimeter with a scale suffix
+    text = NETLIST.replace("X4 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4",
+                           "X4 b b vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=191 ps=1.34634k")
+    text = text.replace("C2 b vss 1e-15", "C2 b vss 1.5f")
+    result, joined = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    single = [words for words in lines_of(joined, "XJ") if "w=16" in words][0]
+    assert "ps=1346.34" in single
+    assert "C2 b vss 1.5f" in joined
+
+
+def test_garbled_value_fails(tmp_path):
+    result, _ = run(tmp_path, NETLIST.replace("ps=4 w=16", "ps=4x w=16"))
+    assert result.returncode != 0
+    assert "cannot read value" in result.stderr

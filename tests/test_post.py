@@ -57,6 +57,30 @@ def test_spur_takes_worse_output(tmp_path, worse):
     assert named[f"{worse}_fin_dbc"][0] == named["fin_dbc"][0]
 
 
+@pytest.mark.parametrize("bent", ["cml", "cmos"])
+def test_spur_reads_each_output_4fin(tmp_path, bent):
+    time, clean = pulses(doubled(PERIOD / 4, PERIOD / 4, 20), 20 * PERIOD)
+    # 1% duty error on both pulses, no alternation
+    _, wide = pulses(doubled(0.255 * PERIOD, 0.255 * PERIOD, 20), 20 * PERIOD)
+    cml, cmos = (wide, clean) if bent == "cml" else (clean, wide)
+    write(tmp_path, {"fin": FIN, "tstop": 18 * PERIOD, "count": 16},
+          [time, (cml - 0.5) * 0.6, cmos * 1.8])
+    named = figures(post.spur(str(tmp_path)))
+    other = "cmos" if bent == "cml" else "cml"
+    bent_f4 = named["f4_dbc" if bent == "cmos" else "cml_f4_dbc"][0]
+    other_f4 = named["f4_dbc" if other == "cmos" else "cml_f4_dbc"][0]
+    assert bent_f4 == pytest.approx(-20 * np.log10(np.pi * 0.01), abs=0.3)
+    assert other_f4 > 60
+
+
+def test_spur_fails_without_cml_column(tmp_path):
+    time, clean = pulses(doubled(PERIOD / 4, PERIOD / 4, 20), 20 * PERIOD)
+    (tmp_path / "params.txt").write_text(f"fin {FIN}\ntstop {18 * PERIOD}\ncount 16\n")
+    np.savetxt(tmp_path / "wave.txt", np.column_stack([time, clean * 1.8]))
+    with pytest.raises(MeasureError):
+        post.spur(str(tmp_path))
+
+
 def test_settle_duty_errors(tmp_path):
     time, limiter = pulses([(0.1e-9 + k * PERIOD, 0.1e-9 + (k + 0.504) * PERIOD)
                             for k in range(12)], 12 * PERIOD, low=-0.5, high=0.5)
