@@ -62,6 +62,66 @@ XOR tail at 0.11 to 0.17 V at ss_cold
    followers, which gives 0.205 V. The slow follower recovery lowers the XOR
    swing at ff_hot to 0.18 V and adds part of the A to B skew.
 
+Converter tail at 2 mV at ss_cold
+   The converter was a pair loaded by a pfet mirror. Its output side can
+   carry no more than the mirror gives, so while convn's gate is high, convp
+   still carries half the tail current with its gate at the low level, and
+   the tail follows the lower of the two shifted gates. Behind 0.1 mA lvt
+   shifters the tail's least voltage read 2 mV at ss_cold and 0.105 V at tt
+   (``signoff sim`` of the xor bench with the drawn-route loads, on the
+   converter of commit 615a333, schematic). The converter is now a current
+   comparator: each side's current is mirrored to convert, one side directly
+   and the other through an nfet fold, so convert swings from rail to rail
+   and the tail follows the higher gate, as the XOR's does. Each input is
+   shifted down by 25 uA through 12 kohm, bypassed by 0.8 pF, and the pair is
+   lvt (w = 60) in an isolated p-well with its body on the tail. The
+   ``converter_tail_headroom`` row reads 0.287 V at ss_cold, 0.625 V at tt
+   and 0.962 V at ff_hot (``signoff sim`` of the xor bench on commit 8c6d71c,
+   schematic), and the core bench reads 0.300 V at ss_cold on the extracted
+   core. The buffer draws 2.28 mA on the xor bench at tt against 2.07 mA
+   before, and ``supply_current`` reads 15.61 mA (``signoff sim`` of the
+   supply bench at tt on commit 8c6d71c).
+
+Level shifts in front of the mirror-loaded pair
+   Before the comparator, two shifts were tried in front of the old pair in
+   hand runs (ngspice with hs/a, so estimates). A weak-inversion lvt follower
+   as in the XOR (w = 240, l = 0.5, 25 uA) drops 0.51 V at ss_cold and only
+   0.35 V at ff_hot, the wrong way round for this pair, and leaves no tail
+   voltage at ss_cold. A 12 kohm IR shift gave 0.13 V at ss_cold, and at
+   ff_hot convert's low level, which is the tail, sat at 0.91 V, above the
+   first inverter's threshold, so the CMOS duty moved 6.9 points from the
+   XOR's. Every shift that tracks a threshold grows where the tail needs it
+   to shrink, which is why the pair's load was changed instead.
+
+Lock short of the delay range at ss and 100 C
+   With the comparator and the old first inverter (pfet_01v8 w = 12, nfet
+   w = 3), out_cmos's duty on the xor bench rose from 55.39% to 58.24% at
+   ss_cold against the same XOR (the converters of commits 615a333 and
+   c263af5 on the xor bench with route loads), because the plain pfet is weakest there
+   and the inverter's threshold fell. The delay loop then ran out of range at
+   ss, 100 C and 200 MHz: ``f4_spur`` read 18.9 dBc (``signoff sim`` of the
+   spur bench on commit c263af5, extracted core). The first inverter's pfet
+   is now lvt (w = 16, l = 0.35) over an nfet of w = 2, which raises its
+   threshold most at ss. ``f4_spur`` then read 50.6 dBc at ss, 100 C and
+   200 MHz, and 50.4 dBc at ff, -40 C and 125 MHz, the far end of the delay
+   range (commit 8c6d71c, extracted core). An lvt pfet of w = 12 over w = 3
+   stopped halfway, at 24.5 dBc (commit 9374235).
+
+CML output's 4 f_in spur
+   The delay loop holds out_cmos's duty, and the converter's distortion set
+   the CML output's duty apart from it. The CML pair is now driven from
+   gated and square2, which feed the CMOS driver, and its duty follows:
+   49.95% against out_cmos's 50.13% at ss, 100 C and 200 MHz. Its 4 f_in
+   spur still reads 21.1 dBc there and 27.1 dBc at ff, -40 C and 125 MHz
+   (``signoff sim`` of the spur bench on commit 8c6d71c, extracted core),
+   because the two gates are a NAND delay apart. On each falling edge both
+   are low for that time, the tail starves, and the differential output
+   rests near zero for about 200 ps, while on the rising edge both are high
+   and the output moves at once. The spur comes from that difference in edge
+   shape, not from the duty. Driving the pair from square1 and square2, one
+   inverter apart, read 19.5 and 30.3 dBc (trial on commit 8c6d71c, not
+   kept). The ``cml_f4_spur`` row is still missed at ss.
+
 Loops, ota and bias
 -------------------
 
