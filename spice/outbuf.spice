@@ -3,16 +3,35 @@
 .subckt outbuf inp inn run outp outn out_cmos nbias vdd vss
 
 * Drive CML output
-* Driven from square2 and gated, the complementary pair that feeds the CMOS driver, so that the
-* CML output keeps the duty that the delay loop holds on out_cmos.
-* rail-to-rail gates switch 1 mA fully
-Xdrivep outn square2 drive_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xdriven outp gated drive_tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* One side follows out_cmos and the other sits on a fixed reference, so both output edges switch from
+* the same node in the same way and the CML duty follows the duty that the delay loop holds. A
+* complementary drive from square2 and gated, a NAND delay apart, starved the tail on one edge only.
+* lvt, so that the reference side keeps some tail voltage at 1.62 V
+Xdrive_cmos outn out_cmos drive_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xdrive_reference outp reference drive_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 1 mA
 Xdrive_tail drive_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * 550 ohm, 0.55 V swing
 XRloadp vdd outp vss sky130_fd_pr__res_high_po w=2 l=2.15
 XRloadn vdd outn vss sky130_fd_pr__res_high_po w=2 l=2.15
+
+* Divide reference
+* 5/9 of vdd. The pair needs about 0.85 V of Vgs at 1 mA at ss, so the reference cannot sit at vdd / 2,
+* and each step above it shortens the CML pulse against out_cmos's. At 0.6 vdd the CML duty read 0.7
+* points under out_cmos's at ss and 100 C.
+* Nine equal legs of 19 kohm, 10 uA at tt. Every other leg is turned over, so each inner node joins
+* two neighbouring leg ends and needs no trunk.
+XRupper1 vdd upper1 vss sky130_fd_pr__res_high_po w=0.5 l=28
+XRupper2 upper2 upper1 vss sky130_fd_pr__res_high_po w=0.5 l=28
+XRupper3 upper2 upper3 vss sky130_fd_pr__res_high_po w=0.5 l=28
+XRupper4 reference upper3 vss sky130_fd_pr__res_high_po w=0.5 l=28
+XRlower1 reference lower1 vss sky130_fd_pr__res_high_po w=0.5 l=28
+XRlower2 lower2 lower1 vss sky130_fd_pr__res_high_po w=0.5 l=28
+XRlower3 lower2 lower3 vss sky130_fd_pr__res_high_po w=0.5 l=28
+XRlower4 lower4 lower3 vss sky130_fd_pr__res_high_po w=0.5 l=28
+XRlower5 lower4 vss vss sky130_fd_pr__res_high_po w=0.5 l=28
+* 0.8 pF holds the reference against the pair's kick, drawn narrow to keep the block's width
+XCreference reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=40
 
 * Shift converter input down
 * A fixed IR drop, since a follower's Vgs grows at ss and -40 C, where the tail needs the headroom.
