@@ -120,6 +120,23 @@ meas tran xor_high max v(xorp) from=$&settle to=$&tstop
 meas tran xor_low min v(xorp) from=$&settle to=$&tstop
 meas tran out_high max v(outp) from=$&settle to=$&tstop
 meas tran out_low min v(outp) from=$&settle to=$&tstop
+
+* Measure each CML side's settled swing
+* Taken at the middle of each half of the output period, away from the edges' overshoot.
+let high_time = (rise1 + fall1)/2
+let low_time = (fall1 + rise2)/2
+let p_high = -1
+let p_low = -1
+let n_high = -1
+let n_low = -1
+meas tran p_high find v(outp) at=$&high_time
+meas tran p_low find v(outp) at=$&low_time
+meas tran n_high find v(outn) at=$&low_time
+meas tran n_low find v(outn) at=$&high_time
+if p_high < 0 or p_low < 0 or n_high < 0 or n_low < 0
+  echo "no CML levels"
+  quit 1
+end
 meas tran xor_supply avg i(vxor) from=$&settle to=$&tstop
 meas tran buffer_supply avg i(vbuffer) from=$&settle to=$&tstop
 let xor_swing = xor_high - xor_low
@@ -136,6 +153,10 @@ echo "pulse widths $&pulse1_pct $&pulse2_pct percent of the output period"
 let cml_duty_pct = 100*((cml_fall1 - cml_rise1) + (cml_fall2 - cml_rise2))/(cml_rise3 - cml_rise1)
 echo "tail_v = $&tail_v"
 echo "converter_tail_v = $&converter_tail_v"
+let cml_swing_p = p_high - p_low
+let cml_swing_n = n_high - n_low
+echo "cml_swing_p = $&cml_swing_p"
+echo "cml_swing_n = $&cml_swing_n"
 echo "duty_pct = $&duty_pct"
 echo "cml_duty_pct = $&cml_duty_pct"
 .endc

@@ -109,10 +109,10 @@ Lock short of the delay range at ss and 100 C
 
 CML output's 4 f_in spur
    The delay loop holds out_cmos's duty, and the converter's distortion set
-   the CML output's duty apart from it. The CML pair is now driven from
-   gated and square2, which feed the CMOS driver, and its duty follows:
+   the CML output's duty apart from it. The CML pair was first driven from
+   gated and square2, which feed the CMOS driver, and its duty followed:
    49.95% against out_cmos's 50.13% at ss, 100 C and 200 MHz. Its 4 f_in
-   spur still reads 21.1 dBc there and 27.1 dBc at ff, -40 C and 125 MHz
+   spur still read 21.1 dBc there and 27.1 dBc at ff, -40 C and 125 MHz
    (``signoff sim`` of the spur bench on commit 8c6d71c, extracted core),
    because the two gates are a NAND delay apart. On each falling edge both
    are low for that time, the tail starves, and the differential output
@@ -120,7 +120,83 @@ CML output's 4 f_in spur
    and the output moves at once. The spur comes from that difference in edge
    shape, not from the duty. Driving the pair from square1 and square2, one
    inverter apart, read 19.5 and 30.3 dBc (trial on commit 8c6d71c, not
-   kept). The ``cml_f4_spur`` row is still missed at ss.
+   kept). Any two nodes of one CMOS path are a gate apart in this way, so the
+   pair now takes out_cmos against a fixed reference (see the next two
+   notes). ``cml_f4_spur`` then reads 30.6 dBc at ss, 100 C and 200 MHz,
+   31.3 dBc at ff, -40 C and 200 MHz, and 34.1 to 47.9 dBc at the other ten
+   points (``signoff sim`` of the spur bench with ``--samples 0`` at every
+   corner, fin 125 and 200 MHz and -40 and 100 C, on commit 7447e59,
+   extracted core).
+
+CML pair driven from gated
+   With gated on one side and a divided reference at 0.6 vdd, bypassed by
+   0.8 pF, on the other (lvt pair, w = 20), ``cml_f4_spur`` read 19.8 dBc at
+   ss, 100 C and 200 MHz and 26.6 dBc at ff, -40 C and 125 MHz (``signoff
+   sim`` of the spur bench on the files of commit 56e497c with that change,
+   extracted core, not kept). gated carries 67 fF of wiring in the core and
+   its edges take about 300 ps at ss and 100 C, so the 0.1 vdd between the
+   reference and the driver's threshold moved the CML edges by tens of ps
+   and the CML duty read 52.1% against out_cmos's 50.1%. The pair now takes
+   out_cmos itself, whose edges are more than twice as fast and whose
+   crossings are what the delay loop holds.
+
+Reference of the CML pair
+   An lvt pair of w = 20 needs about 0.87 V of gate-source voltage at 1 mA
+   at ss and -40 C (0.80 V at w = 40), so a reference at vdd / 2 leaves the
+   tail source in triode whenever the reference side conducts. At 0.6 vdd
+   the reference side's tail still sat at 0.15 V at ss and 100 C, and with
+   out_cmos on the other side the CML duty read 0.7 points under out_cmos's
+   with a 4 f_in spur near 27 dBc. At 5/9 of vdd the CML duty reads 0.1 to
+   0.3 points over out_cmos's at every corner, and the spur near 30 dBc at
+   ss. These two figures come from hand runs (ngspice with hs/a, so
+   estimates) of the core bench's deck on the extracted core, with B's phase
+   swept until out_cmos averaged vdd / 2. The reference side's tail stays
+   short of saturation at ss, so that side swings less. The xor bench reads
+   a settled swing of 0.416 V on out_p against 0.707 V on out_n at ss_cold,
+   0.504 against 0.619 V at tt and 0.464 against 0.536 V at ff_hot
+   (``signoff sim`` of the xor bench on commit 7447e59 with the swing
+   measure added, schematic), so each side clears the 0.3 V that the next
+   CML stage needs.
+
+out_cmos loaded by the CML pair
+   With the pair's gate on out_cmos, ``f4_spur`` reads 33.8 dBc at ff,
+   -40 C and 125 MHz, against 50.4 dBc before (``signoff sim`` of the spur
+   bench on commits 7447e59 and 8c6d71c, extracted core), and
+   ``output_duty`` at ss_cold, 200 MHz and 55% input reads 0.624% against
+   0.480% (settle bench, same commits), so the stretch row
+   ``output_duty_05`` is missed there. Both rows that gate still pass. The
+   pair's gate loads out_cmos heavily only while its device conducts, above
+   about 5/9 of vdd, which likely loads out_cmos's two edges unequally, so
+   the average that the delay loop senses moves off the crossing duty.
+   ``supply_current`` also reads 15.71 mA against 15.61 mA (supply bench at
+   tt, same commits), more than the divider's 10 uA. Driving the pair from
+   a small copy of the CMOS driver on gated would take this load off
+   out_cmos; it has not been tried.
+
+Divider legs unconnected in the drawn core
+   The reference divider was first drawn with legs of w = 0.35. Magic
+   extracts that width as the kit's fixed-width res_high_po_0p35, and the
+   layout script's contact column fits no contact in a leg that narrow, so
+   LVS found every leg floating. The legs are now w = 0.5, l = 28 (19 kohm
+   each), and every other leg is turned over so that each inner node of the
+   divider joins two neighbouring leg ends without a trunk.
+
+Output buffer wider than the XOR
+   A 20 by 20 um MIM on the reference joined the bypass MIMs' row and made
+   the output buffer 88.6 um wide, wider than the XOR, so it ran into the
+   interpolators beside it and LVS found nbias shorted to vdd. The reference
+   MIM is now 10 by 40 um in a row of its own, and the buffer is 65.4 um wide
+   by 163.1 um. The core keeps its outline, since the interpolators reach
+   91 um below the buffer.
+
+xor bench optimistic about the CML spur
+   Hand runs of the xor bench's deck (ngspice with hs/a, schematic output
+   buffer, B's phase swept until out_cmos averaged vdd / 2) gave the gated
+   and square2 drive a CML 4 f_in spur near 28 dBc at ss, 100 C and 200 MHz,
+   against the 21.1 dBc of the spur bench on the extracted core.
+   In the core, gated, square1 and square2 each carry 59 to 67 fF of
+   wiring, and out_n couples 17 fF to out_cmos. Judge CML edge shape on the
+   extracted core.
 
 Loops, ota and bias
 -------------------
