@@ -79,6 +79,142 @@ XOR tail at 0.11 to 0.17 V at ss_cold
    followers, which gives 0.205 V. The slow follower recovery lowers the XOR
    swing at ff_hot to 0.18 V and adds part of the A to B skew.
 
+Converter tail at 2 mV at ss_cold
+   The converter was a pair loaded by a pfet mirror. Its output side can
+   carry no more than the mirror gives, so while convn's gate is high, convp
+   still carries half the tail current with its gate at the low level, and
+   the tail follows the lower of the two shifted gates. Behind 0.1 mA lvt
+   shifters the tail's least voltage read 2 mV at ss_cold and 0.105 V at tt
+   (``signoff sim`` of the xor bench with the drawn-route loads, on the
+   converter of commit 615a333, schematic). The converter is now a current
+   comparator: each side's current is mirrored to convert, one side directly
+   and the other through an nfet fold, so convert swings from rail to rail
+   and the tail follows the higher gate, as the XOR's does. Each input is
+   shifted down by 25 uA through 12 kohm, bypassed by 0.8 pF, and the pair is
+   lvt (w = 60) in an isolated p-well with its body on the tail. The
+   ``converter_tail_headroom`` row reads 0.287 V at ss_cold, 0.625 V at tt
+   and 0.962 V at ff_hot (``signoff sim`` of the xor bench on commit 8c6d71c,
+   schematic), and the core bench reads 0.300 V at ss_cold on the extracted
+   core. The buffer draws 2.28 mA on the xor bench at tt against 2.07 mA
+   before, and ``supply_current`` reads 15.61 mA (``signoff sim`` of the
+   supply bench at tt on commit 8c6d71c).
+
+Level shifts in front of the mirror-loaded pair
+   Before the comparator, two shifts were tried in front of the old pair in
+   hand runs (ngspice with hs/a, so estimates). A weak-inversion lvt follower
+   as in the XOR (w = 240, l = 0.5, 25 uA) drops 0.51 V at ss_cold and only
+   0.35 V at ff_hot, the wrong way round for this pair, and leaves no tail
+   voltage at ss_cold. A 12 kohm IR shift gave 0.13 V at ss_cold, and at
+   ff_hot convert's low level, which is the tail, sat at 0.91 V, above the
+   first inverter's threshold, so the CMOS duty moved 6.9 points from the
+   XOR's. Every shift that tracks a threshold grows where the tail needs it
+   to shrink, which is why the pair's load was changed instead.
+
+Lock short of the delay range at ss and 100 C
+   With the comparator and the old first inverter (pfet_01v8 w = 12, nfet
+   w = 3), out_cmos's duty on the xor bench rose from 55.39% to 58.24% at
+   ss_cold against the same XOR (the converters of commits 615a333 and
+   c263af5 on the xor bench with route loads), because the plain pfet is weakest there
+   and the inverter's threshold fell. The delay loop then ran out of range at
+   ss, 100 C and 200 MHz: ``f4_spur`` read 18.9 dBc (``signoff sim`` of the
+   spur bench on commit c263af5, extracted core). The first inverter's pfet
+   is now lvt (w = 16, l = 0.35) over an nfet of w = 2, which raises its
+   threshold most at ss. ``f4_spur`` then read 50.6 dBc at ss, 100 C and
+   200 MHz, and 50.4 dBc at ff, -40 C and 125 MHz, the far end of the delay
+   range (commit 8c6d71c, extracted core). An lvt pfet of w = 12 over w = 3
+   stopped halfway, at 24.5 dBc (commit 9374235).
+
+CML output's 4 f_in spur
+   The delay loop holds out_cmos's duty, and the converter's distortion set
+   the CML output's duty apart from it. The CML pair was first driven from
+   gated and square2, which feed the CMOS driver, and its duty followed:
+   49.95% against out_cmos's 50.13% at ss, 100 C and 200 MHz. Its 4 f_in
+   spur still read 21.1 dBc there and 27.1 dBc at ff, -40 C and 125 MHz
+   (``signoff sim`` of the spur bench on commit 8c6d71c, extracted core),
+   because the two gates are a NAND delay apart. On each falling edge both
+   are low for that time, the tail starves, and the differential output
+   rests near zero for about 200 ps, while on the rising edge both are high
+   and the output moves at once. The spur comes from that difference in edge
+   shape, not from the duty. Driving the pair from square1 and square2, one
+   inverter apart, read 19.5 and 30.3 dBc (trial on commit 8c6d71c, not
+   kept). Any two nodes of one CMOS path are a gate apart in this way, so the
+   pair now takes out_cmos against a fixed reference (see the next two
+   notes). ``cml_f4_spur`` then reads 30.6 dBc at ss, 100 C and 200 MHz,
+   31.3 dBc at ff, -40 C and 200 MHz, and 34.1 to 47.9 dBc at the other ten
+   points (``signoff sim`` of the spur bench with ``--samples 0`` at every
+   corner, fin 125 and 200 MHz and -40 and 100 C, on commit 7447e59,
+   extracted core).
+
+CML pair driven from gated
+   With gated on one side and a divided reference at 0.6 vdd, bypassed by
+   0.8 pF, on the other (lvt pair, w = 20), ``cml_f4_spur`` read 19.8 dBc at
+   ss, 100 C and 200 MHz and 26.6 dBc at ff, -40 C and 125 MHz (``signoff
+   sim`` of the spur bench on the files of commit 56e497c with that change,
+   extracted core, not kept). gated carries 67 fF of wiring in the core and
+   its edges take about 300 ps at ss and 100 C, so the 0.1 vdd between the
+   reference and the driver's threshold moved the CML edges by tens of ps
+   and the CML duty read 52.1% against out_cmos's 50.1%. The pair now takes
+   out_cmos itself, whose edges are more than twice as fast and whose
+   crossings are what the delay loop holds.
+
+Reference of the CML pair
+   An lvt pair of w = 20 needs about 0.87 V of gate-source voltage at 1 mA
+   at ss and -40 C (0.80 V at w = 40), so a reference at vdd / 2 leaves the
+   tail source in triode whenever the reference side conducts. At 0.6 vdd
+   the reference side's tail still sat at 0.15 V at ss and 100 C, and with
+   out_cmos on the other side the CML duty read 0.7 points under out_cmos's
+   with a 4 f_in spur near 27 dBc. At 5/9 of vdd the CML duty reads 0.1 to
+   0.3 points over out_cmos's at every corner, and the spur near 30 dBc at
+   ss. These two figures come from hand runs (ngspice with hs/a, so
+   estimates) of the core bench's deck on the extracted core, with B's phase
+   swept until out_cmos averaged vdd / 2. The reference side's tail stays
+   short of saturation at ss, so that side swings less. The xor bench reads
+   a settled swing of 0.416 V on out_p against 0.707 V on out_n at ss_cold,
+   0.504 against 0.619 V at tt and 0.464 against 0.536 V at ff_hot
+   (``signoff sim`` of the xor bench on commit 7447e59 with the swing
+   measure added, schematic), so each side clears the 0.3 V that the next
+   CML stage needs.
+
+out_cmos loaded by the CML pair
+   With the pair's gate on out_cmos, ``f4_spur`` reads 33.8 dBc at ff,
+   -40 C and 125 MHz, against 50.4 dBc before (``signoff sim`` of the spur
+   bench on commits 7447e59 and 8c6d71c, extracted core), and
+   ``output_duty`` at ss_cold, 200 MHz and 55% input reads 0.624% against
+   0.480% (settle bench, same commits), so the stretch row
+   ``output_duty_05`` is missed there. Both rows that gate still pass. The
+   pair's gate loads out_cmos heavily only while its device conducts, above
+   about 5/9 of vdd, which likely loads out_cmos's two edges unequally, so
+   the average that the delay loop senses moves off the crossing duty.
+   ``supply_current`` also reads 15.71 mA against 15.61 mA (supply bench at
+   tt, same commits), more than the divider's 10 uA. Driving the pair from
+   a small copy of the CMOS driver on gated would take this load off
+   out_cmos; it has not been tried.
+
+Divider legs unconnected in the drawn core
+   The reference divider was first drawn with legs of w = 0.35. Magic
+   extracts that width as the kit's fixed-width res_high_po_0p35, and the
+   layout script's contact column fits no contact in a leg that narrow, so
+   LVS found every leg floating. The legs are now w = 0.5, l = 28 (19 kohm
+   each), and every other leg is turned over so that each inner node of the
+   divider joins two neighbouring leg ends without a trunk.
+
+Output buffer wider than the XOR
+   A 20 by 20 um MIM on the reference joined the bypass MIMs' row and made
+   the output buffer 88.6 um wide, wider than the XOR, so it ran into the
+   interpolators beside it and LVS found nbias shorted to vdd. The reference
+   MIM is now 10 by 40 um in a row of its own, and the buffer is 65.4 um wide
+   by 163.1 um. The core keeps its outline, since the interpolators reach
+   91 um below the buffer.
+
+xor bench optimistic about the CML spur
+   Hand runs of the xor bench's deck (ngspice with hs/a, schematic output
+   buffer, B's phase swept until out_cmos averaged vdd / 2) gave the gated
+   and square2 drive a CML 4 f_in spur near 28 dBc at ss, 100 C and 200 MHz,
+   against the 21.1 dBc of the spur bench on the extracted core.
+   In the core, gated, square1 and square2 each carry 59 to 67 fF of
+   wiring, and out_n couples 17 fF to out_cmos. Judge CML edge shape on the
+   extracted core.
+
 Loops, ota and bias
 -------------------
 
