@@ -186,9 +186,13 @@ out_cmos loaded by the CML pair
    about 5/9 of vdd, which likely loads out_cmos's two edges unequally, so
    the average that the delay loop senses moves off the crossing duty.
    ``supply_current`` also reads 15.71 mA against 15.61 mA (supply bench at
-   tt, same commits), more than the divider's 10 uA. Driving the pair from
-   a small copy of the CMOS driver on gated would take this load off
-   out_cmos; it has not been tried.
+   tt, same commits), more than the divider's 10 uA. The pair now takes a
+   copy of the CMOS driver on gated (the same w = 6 and 16 inverter), so
+   out_cmos carries no pair gate. With it, ``output_duty`` at ss_cold,
+   200 MHz and 55% reads 0.180%, ``f4_spur`` and ``cml_f4_spur`` read 39.7
+   and 53.1 dBc at ff_hot, -40 C and 125 MHz and 49.7 and 32.9 dBc at
+   ss_cold, 100 C and 200 MHz (``signoff sim`` of the settle and spur
+   benches with the copy, extracted core).
 
 Divider legs unconnected in the drawn core
    The reference divider was first drawn with legs of w = 0.35. Magic

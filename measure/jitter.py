@@ -33,7 +33,12 @@ B = ("xdut.xcore.bp", "xdut.xcore.bn")
 X = ("xdut.xcore.xp", "xdut.xcore.xn")
 CML = ("out_p", "out_n")
 OUTBUF = "xdut.xcore.xoutbuf."
-GATES = {"convert": "convert", "square1": "square1", "square2": "square2", "gated": "gated", "driver": "out_cmos"}
+# The output buffer's CMOS gates: each gate's net and the gate that drives it
+# The CML pair takes a copy of the driver, so both outputs share the path up to gated.
+GATES = {"convert": "convert", "square1": "square1", "square2": "square2", "gated": "gated", "driver": "out_cmos",
+         "copy": "copy"}
+GATE_DRIVES = {"convert": "x", "square1": "convert", "square2": "square1", "gated": "square2", "driver": "gated",
+               "copy": "gated"}
 CTL1 = "xdut.ctl1"
 CTL2 = "xdut.ctl2"
 
@@ -62,7 +67,7 @@ FEEDS.update({f"th{k}": (f"xdut.th{k}", "delayed", "ladder") for k in range(1, 5
 # Injection points, each a current into its first net and out of its second
 INJECT = {"input": GATE, "first": LIMITER1, "lim": LIMITER, "a": A, "b": B, "x": X}
 INJECT.update({f"t{k}": TAPS[k] for k in range(1, 7)})
-INJECT.update({gate: gate_net(gate) for gate in list(GATES)[:-1]})
+INJECT.update({gate: gate_net(gate) for gate in GATES if gate != "driver"})
 PROBE_STEP = {"input": 1e-7}
 REACH = {"input": 2e-4}
 
@@ -72,20 +77,21 @@ REACH = {"input": 2e-4}
 # limiter's output would be divided by a slope that stage 2's switching has cut short.
 RUNS = [("limiter1", LIMITER1, "input"), ("limiter2", LIMITER, "first"), ("d1", TAPS[1], "lim")]
 RUNS += [(f"d{k}", TAPS[k], f"t{k - 1}") for k in range(2, 7)]
-RUNS += [("direct", A, "lim"), ("delayed", B, None), ("xor_a", X, "a"), ("xor_b", X, "b"), ("outbuf_cml", CML, "x")]
-RUNS += [(f"outbuf_{gate}", gate_net(gate), "x" if index == 0 else list(GATES)[index - 1])
-         for index, gate in enumerate(GATES)]
+RUNS += [("direct", A, "lim"), ("delayed", B, None), ("xor_a", X, "a"), ("xor_b", X, "b"), ("outbuf_cml", CML, "copy")]
+RUNS += [(f"outbuf_{gate}", gate_net(gate), GATE_DRIVES[gate]) for gate in GATES]
 OWNERS = {"xor_a": ["xor"], "xor_b": ["xor"], "delayed": ["delayed", "delayed_weights"]}
 DIRECT_PATH = ["limiter1", "limiter2", "direct", "xor_a"]
 DELAYED_PATH = ["limiter1", "limiter2", "d1", "d2", "d3", "d4", "d5", "d6", "delayed", "xor_b"]
-OUTPUTS = {"cml": ["outbuf_cml"], "cmos": [f"outbuf_{gate}" for gate in GATES]}
+OUTPUTS = {"cml": [f"outbuf_{gate}" for gate in ("convert", "square1", "square2", "gated", "copy")] + ["outbuf_cml"],
+           "cmos": [f"outbuf_{gate}" for gate in ("convert", "square1", "square2", "gated", "driver")]}
 
 # Runs held with their input at its level at the output's crossing in the settled transient
 # At that moment the input pair has mostly switched, so pair noise counts less than at balance and the
 # tail's noise, common mode at balance, reaches the output. These stages have resistive loads, so the noise
 # at a DC operating point stands for the crossing. The converter's and the CMOS gates' outputs are high
-# impedance and would rail at a switched input, so they stay at their DC balance.
-REAL = ["limiter1", "limiter2"] + [f"d{k}" for k in range(1, 7)] + ["direct", "xor_a", "xor_b", "outbuf_cml"]
+# impedance and would rail at a switched input, so they stay at their DC balance. So does the CML output
+# stage, whose single-ended drive swings rail to rail and crosses its reference as the output crosses.
+REAL = ["limiter1", "limiter2"] + [f"d{k}" for k in range(1, 7)] + ["direct", "xor_a", "xor_b"]
 CORE_RUNS = [name for name, _, _ in RUNS if name in ("direct", "delayed", "xor_a", "xor_b") or name.startswith("outbuf")]
 
 # Device groups by instance path under xdut; the limiter's two stages and the core's parts come from
@@ -642,7 +648,17 @@ def core_groups(root):
                 return chosen
             chosen, targets = found, grown
 
+    # the CML pair's fixed side and every passive part behind it belong to the CML stage
     parts = {"outbuf_cml": driving(cml_nets)}
+    fixed = {nodes[1] for name, nodes, model in outbuf[1] if name in parts["outbuf_cml"] and is_transistor(model)}
+    fixed -= set(outbuf[0]) | set(gate_nets)
+    while True:
+        passive = {name for name, nodes, model in outbuf[1] if not is_transistor(model) and set(nodes[:2]) & fixed}
+        grown = fixed | {net for name, nodes, _ in outbuf[1] if name in passive for net in nodes[:2]} - supplies
+        if grown == fixed:
+            break
+        fixed = grown
+    parts["outbuf_cml"] |= passive
     for gate, net in zip(list(GATES)[1:], gate_nets[1:]):
         parts[f"outbuf_{gate}"] = {name for name, nodes, model in outbuf[1]
                                    if is_transistor(model) and nodes[0] == net}

@@ -3,11 +3,11 @@
 .subckt outbuf inp inn run outp outn out_cmos nbias vdd vss
 
 * Drive CML output
-* One side follows out_cmos and the other sits on a fixed reference, so both output edges switch from
-* the same node in the same way and the CML duty follows the duty that the delay loop holds. A
-* complementary drive from square2 and gated, a NAND delay apart, starved the tail on one edge only.
+* One side follows a copy of out_cmos and the other sits on a fixed reference, so both output edges
+* switch from the same node in the same way and the CML duty follows the duty that the delay loop holds.
+* A complementary drive from square2 and gated, a NAND delay apart, starved the tail on one edge only.
 * lvt, so that the reference side keeps some tail voltage at 1.62 V
-Xdrive_cmos outn out_cmos drive_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xdrive_cmos outn copy drive_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xdrive_reference outp reference drive_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 1 mA
 Xdrive_tail drive_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -86,5 +86,11 @@ Xgate_run_p gated run vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 * and the two edges must match, or the sensed average no longer equals the duty.
 Xdriver_n out_cmos gated vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xdriver_p out_cmos gated vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Copy CMOS output
+* The CML pair's gate loaded out_cmos on one edge more than the other and moved its sensed average
+* off its duty, so the pair takes a copy of the driver on gated instead.
+Xcopy_n copy gated vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcopy_p copy gated vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends outbuf

@@ -419,7 +419,10 @@ def test_core_parts_from_the_schematic():
     assert {"xloadp", "xloadn", "xpair2p", "xpair6n"} <= signal
     assert {"xtail3", "xbump3", "xsteer1pass"} <= weights and not signal & weights
     parts = {part: {prefix.split(".")[2] for prefix in members} for part, members in groups.items()}
-    assert parts["outbuf_cml"] == {"xdrivep", "xdriven", "xdrive_tail", "xrloadp", "xrloadn"}
+    # the CML pair with its load, tail and the reference divider on its fixed side
+    assert {"xdrive_cmos", "xdrive_reference", "xdrive_tail", "xrloadp", "xrloadn", "xcreference",
+            "xrupper1", "xrlower5"} <= parts["outbuf_cml"]
+    assert parts["outbuf_copy"] == {"xcopy_n", "xcopy_p"}
     assert parts["outbuf_square1"] == {"xinvert1n", "xinvert1p"}
     assert parts["outbuf_gated"] == {"xgate_data_n", "xgate_data_p", "xgate_run_n", "xgate_run_p"}
     assert parts["outbuf_driver"] == {"xdriver_n", "xdriver_p"}
@@ -599,7 +602,8 @@ def flat_core_circuits(tmp_path):
     core = tmp_path / "core.spice"
     ports = ngspice.read_netlist("spice/core.spice")["core"][0]
     core.write_text(f".subckt core {' '.join(ports)}\nr1 ap an 1\nr2 bp bn 1\nr3 xp xn 1\n"
-                    "r4 xoutbuf_convert xoutbuf_square1 1\nr5 xoutbuf_square2 xoutbuf_gated 1\n.ends core\n")
+                    "r4 xoutbuf_convert xoutbuf_square1 1\nr5 xoutbuf_square2 xoutbuf_gated 1\n"
+                    "r6 xoutbuf_copy 0 1\n.ends core\n")
     circuits = {}
     for path in ["spice/damsel.spice", "spice/limiter.spice", str(core)]:
         circuits.update(ngspice.read_netlist(path))
