@@ -167,7 +167,11 @@ Supply
 Bias
    Feed 50 uA into ibias. The pin passes it to the bias diode, whose mirrors
    set every tail. The supply current, the swings and the delays all scale
-   with it. While en is low, ibias is shorted to vss and carries the 50 uA at
+   with it. The diode reaches the tails through an 8 Mohm filter with a pole
+   near 4 kHz, which keeps the diode's flicker off every tail. A switch
+   shorts the filter while en is low and for 0.12 to 0.18 us after en rises,
+   so the tails start at once. Noise on ibias below that pole still reaches
+   every tail. While en is low, ibias is shorted to vss and carries the 50 uA at
    under 50 mV. Your source must therefore work down to about 0 V.
 
 Enable
@@ -194,11 +198,13 @@ Outputs
    7 kohm, so the output duty that the loop holds is the duty at the pin with
    that load. Drive a CML input from out_p and out_n, biased as the next
    stage. Every bench loads them with an nfet_01v8 pair (w = 10, l = 0.15)
-   with a 1 mA tail and its own loads. The 4 f_in row is judged at out_cmos
-   only. The CML output's duty is not inside the delay loop. In the
-   spectrum below (tt, 200 MHz, sample 1, release run of commit ba3fcad, extracted
-   core) it carries a 4 f_in line only 26.7 dBc down, so use out_cmos where
-   the 4 f_in spur matters.
+   with a 1 mA tail and its own loads. The CML pair is driven from a copy of
+   the CMOS driver against a reference at 5/9 of vdd, so the CML output
+   follows the duty that the delay loop holds at out_cmos. The 4 f_in row
+   is judged at out_cmos, and the project's own ``cml_f4_spur`` row holds the
+   CML output to the same 26 dBc at the same points. The spectrum below
+   comes from the release run of commit ba3fcad, whose CML output was
+   driven from the XOR and carried a 4 f_in line only 26.7 dBc down.
 
 Electrical characteristics
 --------------------------
@@ -286,8 +292,9 @@ changed, and the paragraphs below give the reasons.
        6, with a matched dummy interpolator on the direct path
    * - Integrators
      - Op-amp feedback loops (Section III)
-     - Five-transistor OTAs on 9 pF (duty) and 20 pF (delay) MIM integrators
-       behind two res_high_po RC sensing poles
+     - Five-transistor OTAs on 9 pF (duty) and 20 pF (delay, with a
+       stabilising zero) MIM integrators behind two res_high_po RC sensing
+       poles
    * - Duty loop sense point
      - The DC levels of the limiter's two outputs (Section III)
      - The outputs of the first chain cell, d1
@@ -319,8 +326,10 @@ Level shifts and headroom
    past them. The lower pair and the upper quad are lvt devices too. In the CI
    run of commit 9ae5394 the XOR's tail kept 0.217 V on the XOR's schematic
    and 0.231 V on the extracted core at ss_cold, against the limit of 0.2 V.
-   The output buffer's converter has a single lvt shift with its body on its
-   source for the same reason. The duty loop's sense dividers shift the chain
+   The output buffer's converter compares the two sides' currents, each
+   mirrored to its output, so its tail follows the higher of its gates as
+   the XOR's does, behind a fixed 12 kohm shift with MIM bypass. The duty
+   loop's sense dividers shift the chain
    cell's levels into the OTA's input window, and matched PMOS followers lift
    ctl1 and its reference before the trim pair, whose tails would otherwise
    starve at ss_cold.
@@ -362,10 +371,11 @@ Integrators
    (3 sigma). The duty loop's trim reference comes from half a replica of its
    OTA, so zero correction sits where the OTA is balanced. The duty
    integrator is 9 pF because the limiter gives up to 70% of duty per volt of
-   ctl1 at 200 MHz, and the delay integrator is 20 pF. In the jitter bench's
-   loop transfers at tt (``signoff sim`` on commit 7a9d8d1, extracted core)
-   the duty loop crossed unity gain at 1.31 MHz with 69 degrees of phase
-   margin and the delay loop at 1.00 MHz with 80 degrees.
+   ctl1 at 200 MHz. The delay integrator is 15 pF behind 3.3 kohm with 5 pF
+   on ctl2, 20 pF in all. The zero near 3.2 MHz keeps the loop from
+   overshooting while the interpolator's ladder hands part of each change
+   over late, through its leg with the least current, and it leaves 2 to
+   5 mV of ripple on ctl2.
 
 Sense points
    Because the limiter's own output levels shift with the trim, equal
@@ -373,10 +383,11 @@ Sense points
    first chain cell instead, whose levels stay symmetric. The design notes
    record both attempts to sense the limiter itself, under Whole doubler
    ("Limiter duty held at 48.9% instead of 50%" and "Sensing the duty at the
-   limiter"). The delay loop senses out_cmos through a divider of equal 7 kohm
-   res_high_po units against a divider of vdd. The CMOS output swings from
-   rail to rail, so its average is its duty times vdd, and the converter's
-   own duty distortion lies inside the loop.
+   limiter"). The delay loop senses out_cmos through a network of equal
+   14 kohm res_high_po units against a divider of vdd, both at 5/8 of vdd
+   at lock, where the OTA's tail stays in saturation at 1.62 V and -40 C.
+   The CMOS output swings from rail to rail, so its average is its duty
+   times vdd, and the converter's own duty distortion lies inside the loop.
 
 Results against the InP doubler
    The InP doubler measured more than 30 dBc of f_in and 3 f_in rejection

@@ -219,6 +219,17 @@ xor bench optimistic about the CML spur
    wiring, and out_n couples 17 fF to out_cmos. Judge CML edge shape on the
    extracted core.
 
+Converter noise from its level shift
+   The converter's inputs were first shifted down by a 25 uA current source
+   under 12 kohm. The jitter estimate then read 1774 fs for the converter at
+   tt, most of it the two sources' current noise, which the 12 kohm turns
+   into noise on the pair's gates (``signoff sim`` of the jitter bench at
+   tt with that shift, extracted core). Each shift is now a divider of
+   12 kohm over 53 kohm to vss, which shifts by 0.30 V at tt and 0.27 V at
+   ss_cold and leaves the converter's tail 0.382 V at ss_cold (xor bench,
+   schematic). The fold mirror's devices went from w = 4, l = 0.15 to
+   w = 8, l = 0.5 against their flicker.
+
 Loops, ota and bias
 -------------------
 

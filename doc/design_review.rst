@@ -7,7 +7,9 @@ concrete failing case. The fix is now part of the architecture, and the last
 column names the row, bench or run that covers it. A second review of the plan
 added the cases numbered R2. A review of the first circuit, by reading its
 netlists and by ``signoff sim`` runs of its own benches, added the cases
-numbered R3.
+numbered R3. A review of the circuit with its drawn core, by a clean-clone
+CI run, by reading the netlists, benches and measurement code, and by
+``signoff sim`` runs on copies of the project, added the cases numbered R4.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +217,101 @@ numbered R3.
        B labelled in the top cell.
      - ``delay_low_end``, ``delay_high_end``, ``interpolator_monotonic``,
        ``lock_slope``
+   * - R4-1
+     - serious
+     - ``delay_loop_overshoot`` read 11.2% at ff_hot and 200 MHz. The
+       ladder's leg for tap 4 sits deep in subthreshold behind four mirror
+       nodes, so 38 to 41% of the duty change after a ctl2 step arrives 200
+       to 400 ns late, which a phase margin taken on a DC plant cannot see.
+       A 5 kohm zero with 3 pF on ctl2 slowed the start at ss_cold.
+     - A stabilising zero: the integrator is 15 pF behind 3.3 kohm of
+       res_high_po, with 5 pF from ctl2 to vss, 20 pF in all, so the slew
+       from the tap 3 preset is unchanged. The step bench prints ctl2's
+       slope over the step's last 100 ns (``final_slope_pct_per_us``). The
+       ladder's slow leg is still there; halving its mirrors or doubling
+       the steering current was tried by hand only (see the design notes).
+     - ``delay_loop_overshoot``, ``output_duty`` and ``output_duty_05`` at
+       every corner and both band ends
+   * - R4-2
+     - serious
+     - The output buffer's converter had 37 mV across its tail at ss_cold
+       on the xor bench and carried 0.27 of its 0.8 mA. Its mirror load
+       made the tail follow the lower of its two gates, so no level shift
+       could cure it.
+     - A current comparator: each side's current is mirrored to the output,
+       one directly and one through a fold, so the tail follows the higher
+       gate as the XOR's does. Its inputs are shifted by 12 kohm at 25 uA
+       with MIM bypass, and the pair is lvt w = 60 in an isolated p-well.
+     - The project's own ``converter_tail_headroom`` row on the xor bench
+       (at least 0.2 V at every corner); the core bench prints
+       ``converter_tail_v`` on the extracted core
+   * - R4-3
+     - serious
+     - The delay loop's ota had both inputs at vdd / 2, where its tail was
+       in triode at ss_cold (11 mV short, 13.6 uA).
+     - Sense and reference at 5/8 vdd on one 14 kohm unit, with the sense
+       gain from the output average kept at 1/2.
+     - ``delay_loop_overshoot`` and ``f4_spur`` at ss_cold; the model bench
+       prints each ota's measured current limit
+   * - R4-4
+     - serious
+     - The bias diode's flicker reached every tail through nbias (514 fs at
+       tt). A larger diode with 10 pF on nbias broke ``limiter_duty`` at
+       1 us.
+     - The diode stays the tails' unit, and an 8 Mohm res_high_po filters it
+       into the tail gates (a pole near 4 kHz). A transmission gate shorts
+       the filter while disabled and for 0.12 to 0.18 us after enable, timed
+       by an RC from run; the restarted benches hold nbias at its settled
+       mean.
+     - ``added_jitter`` (the nbias term); ``limiter_duty`` and
+       ``output_duty`` at 1 us at every corner
+   * - R4-5
+     - serious
+     - The jitter estimate biased stage 1 at balance, where the gain turns
+       gate noise into 9 ps/mV, while a gate offset moved the edges by about
+       3.3 ps/mV; tail noise is common mode at balance but not at the real
+       crossing; the whole-core check skipped the runs whose nets the flat
+       extraction names otherwise.
+     - Every CML stage with resistive loads is held with its input at the
+       level that it has when the output crosses; the input network of
+       stage 1 is a slow node, its noise taken through the edges' measured
+       move per volt of gate offset; the whole-core runs name the
+       extraction's flat nets, and a missing net fails the bench. The
+       transient check gained seeded noise into stage 1's tail and gate.
+     - ``added_jitter`` at tt and ss_cold; ``make jitter-check``
+   * - R4-6
+     - serious
+     - ``added_jitter`` cannot reach 600 fs at 16 mA: every stage is CML at
+       a fixed swing and delay, so its jitter falls only as 1/sqrt(I).
+     - The locked row carries out_of_reach and stays pending with its best
+       figure; the design notes keep the scaling table of each block's term
+       against its current.
+     - ``added_jitter`` at tt and ss_cold
+   * - R4-7
+     - minor
+     - The model bench fixed each ota's current limit at 20 uA and each
+       integrator at its nominal value; the divider fault's effect on the
+       model rested on a run by hand.
+     - Each ota's current limit is read in operating points with its
+       inputs 100 mV apart and each integrator from the kit's model at the
+       corner; the poles and rails that stay fixed are named in the README.
+       The project's own row ``model_fin_level`` holds the model's f_in spur
+       to 26 dBc at tt, and a second ``[[fault]]`` entry with the divider
+       patch must fail it.
+     - ``model_fin_spur``, ``model_fin_level`` and the fault
+       ``duty_divider_model``
+   * - R4-8
+     - minor
+     - The limiter and xor benches carried no wire load; the CML output's
+       4 f_in spur read 26.7 dBc at tt, since the delay loop holds only
+       out_cmos's duty; ``doc/electrical.rst`` named a machine path; several
+       sizing comments disagreed with the kit.
+     - The xor bench carries the extraction's capacitance on A, B and X,
+       and the limiter bench d1, the direct interpolator's pairs and 30 fF
+       on each output. The CML pair is driven from a copy of the CMOS driver
+       against a reference at 5/9 vdd, so the CML duty follows out_cmos's.
+       The generators name the run from the root of its clone, and a test
+       fails on a machine path. The comments now give the kit's figures.
+     - ``edge_range``, ``xor_tail_headroom``, the project's own
+       ``cml_f4_spur`` row, ``tests/test_electrical.py`` and
+       ``tests/test_curves.py``

@@ -92,6 +92,15 @@ OUTPUTS = {"cml": [f"outbuf_{gate}" for gate in ("convert", "square1", "square2"
 # impedance and would rail at a switched input, so they stay at their DC balance. So does the CML output
 # stage, whose single-ended drive swings rail to rail and crosses its reference as the output crosses.
 REAL = ["limiter1", "limiter2"] + [f"d{k}" for k in range(1, 7)] + ["direct", "xor_a", "xor_b"]
+
+# Single-ended stages whose noise is taken back to their input
+# Their outputs slew from rail to rail far more slowly than their DC gain times the input's slope, so
+# noise at the output over the output's slope overstates it: a larger load on the converter's output
+# raised its term in step with the lower slope. Each is divided instead by its DC gain at balance times
+# the slope of its input where that input crosses, as for a comparator.
+REFERRED = [f"outbuf_{gate}" for gate in GATES]
+DRIVER_RUNS = {gate: f"outbuf_{gate}" for gate in GATES}
+DRIVER_RUNS.update({"x": "x"})
 CORE_RUNS = [name for name, _, _ in RUNS if name in ("direct", "delayed", "xor_a", "xor_b") or name.startswith("outbuf")]
 
 # Device groups by instance path under xdut; the limiter's two stages and the core's parts come from
@@ -203,6 +212,7 @@ def settled_state(time, wave, vdd, start, stop):
     by_a = driven_by_first(x_times, a_times, b_times)
     slopes["xor_a"] = edge_slope(x_slopes[by_a])
     slopes["xor_b"] = edge_slope(x_slopes[~by_a])
+    slopes["x"] = edge_slope(x_slopes)
     state["slopes"] = slopes
 
     # each stage's input where its output crosses
@@ -760,6 +770,7 @@ class Stages:
         self.tag = tag
         self.rename = rename
         self.currents = {}
+        self.gains = {}
 
     def named(self, pair):
         plus, minus = pair
@@ -781,6 +792,23 @@ class Stages:
                                       REACH.get(name, 2 * SATURATE))
         self.set(name, current)
         return current, residual
+
+    def gain(self, name, drive, output):
+        """Small-signal gain from the drive's net to the output, by a current step each way at the drive."""
+        start = self.currents.get(name, 0.0)
+        step = 1e-7
+        for _ in range(4):
+            levels = []
+            for current in (start + step, start - step):
+                self.set(name, current)
+                levels.append((self.level(drive), self.level(output)))
+            self.set(name, start)
+            moved = levels[0][0] - levels[1][0]
+            answer = levels[0][1] - levels[1][1]
+            if abs(answer) <= 0.02 and moved != 0:
+                return answer / moved
+            step /= 10
+        raise MeasureError(f"no small-signal gain from {name}: its output moves {answer:.3g} V for {moved:.3g} V")
 
     def reset(self, keep):
         for name, value in list(self.currents.items()):
@@ -875,6 +903,8 @@ def stage_runs(stages, state, vdd, runs, shares=None):
         if abs(residual) > tolerance:
             raise MeasureError(f"run {name} left {'its output' if held is output else 'its input'} "
                                f"{residual:.3g} V from its level at the crossing")
+        if name in REFERRED:
+            stages.gains[name] = stages.gain(drive, INJECT[drive], output)
         spectra[name] = stages.noise(name, output)
         for feed in released:
             stages.session.send(f"alter rhold_{feed} = {SHORT:g}")
@@ -906,6 +936,19 @@ def loop_runs(session, folder):
         os.remove(path)
         densities[name] = (frequency, {device: value for device, value in totals.items() if device.startswith("xdut.")})
     return transfers, densities
+
+
+def effective_slopes(slopes, gains):
+    """Each run's slope for its noise: its output's, or its gain times its input's for a referred stage."""
+    result = dict(slopes)
+    for name in REFERRED:
+        if name not in gains:
+            continue
+        drive = dict((run, drive) for run, _, drive in RUNS)[name]
+        result[name] = abs(gains[name]) * slopes[DRIVER_RUNS[drive]]
+        if not result[name] > 0:
+            raise MeasureError(f"run {name} has no gain from its input")
+    return result
 
 
 def run_terms(spectra, slopes, groups, shaping, loads):
@@ -1081,7 +1124,8 @@ def estimate(root, folder, header, netlist, vdd, sessions):
         return deck_front(root, header, path, 1) + stage_lines(levels, known, rename) + [".end", ""]
 
     session = open_session(sessions, stage_deck(split_netlist, split_circuits), folder, "stages")
-    spectra, shares = stage_runs(Stages(session, folder, "stages"), state, vdd, [name for name, _, _ in RUNS])
+    stages = Stages(session, folder, "stages")
+    spectra, shares = stage_runs(stages, state, vdd, [name for name, _, _ in RUNS])
     close_session(sessions, session)
     # the core's runs again on the extracted core, whose inner nets are named flat
     whole = spectra
@@ -1108,7 +1152,7 @@ def estimate(root, folder, header, netlist, vdd, sessions):
                   + 1j * resample(loop_frequency, (gain / (1 + gain)).imag, frequency) for loop, gain in loops.items()}
 
     # each run's terms, scaled to the netlist that signoff gave where the core is extracted
-    slopes = state["slopes"]
+    slopes = effective_slopes(state["slopes"], stages.gains)
     terms, largest = run_terms(spectra, slopes, groups, shaping, loads)
     core_check = {}
     for name in CORE_RUNS:
@@ -1166,6 +1210,10 @@ def estimate(root, folder, header, netlist, vdd, sessions):
             report.append((f"jitter_{label}_fs", value * femto))
     report += [(f"jitter_node_{name}_fs", np.sqrt(value) * femto) for name, value in node_terms.items()]
     report.append(("gate_edge_ps_per_mv", float(np.sqrt(np.mean(held["sensitivity"]["gate"] ** 2))) * 1e9))
+    for name in REFERRED:
+        report += [(f"gain_{name}", stages.gains[name]),
+                   (f"slope_{name}_v_per_ns", state["slopes"][name] * 1e-9),
+                   (f"referred_slope_{name}_v_per_ns", slopes[name] * 1e-9)]
     report += [(f"core_check_{name}_ratio", core_check[name][0] / core_check[name][1]) for name in CORE_RUNS]
     for output in OUTPUTS:
         report += [(f"direct_path_{output}_fs", np.sqrt(direct_variance[output]) * femto),

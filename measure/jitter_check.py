@@ -176,6 +176,7 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
     held = jitter.finish_hold(batch, folder, vdd)
     sessions.remove(batch)
     gate_edge = float(np.sqrt(np.mean(held["sensitivity"]["gate"] ** 2)))
+    slopes = jitter.effective_slopes(state["slopes"], stages.gains)
     predicted = {}
     for name, (_, run, _, _) in sources.items():
         frequency, totals = gate_spectrum if run == "gate" else spectra[run]
@@ -183,13 +184,13 @@ def check(root, folder, header, netlist, vdd, temperature, sessions):
         if density is None:
             raise MeasureError(f"no noise from rcheck_{name}")
         spread = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD)))
-        predicted[name] = spread * gate_edge if run == "gate" else spread / state["slopes"][run]
+        predicted[name] = spread * gate_edge if run == "gate" else spread / slopes[run]
     # the same source as a reading at the limiter's output, with stage 2 at its crossing
     frequency, totals = spectra["limiter2"]
     density = totals.get("rcheck_first")
     if density is None:
         raise MeasureError("no noise from rcheck_first at the limiter's output")
-    at_output = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD))) / state["slopes"]["limiter2"]
+    at_output = np.sqrt(jitter.integrate(frequency, density * held_samples(frequency, HOLD))) / slopes["limiter2"]
 
     # scale each source to a few picoseconds at its stage, then run the transients
     gains = {name: GAIN * TARGET / value for name, value in predicted.items()}

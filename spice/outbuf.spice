@@ -34,13 +34,13 @@ XRlower5 lower4 vss vss sky130_fd_pr__res_high_po w=0.5 l=28
 XCreference reference vss sky130_fd_pr__cap_mim_m3_1 w=10 l=40
 
 * Shift converter input down
-* A fixed IR drop, since a follower's Vgs grows at ss and -40 C, where the tail needs the headroom.
-* 12 kohm at 25 uA, 0.30 V at tt and 0.36 V at ss_cold
+* A resistive divider, since a follower's Vgs grows at ss and -40 C, where the tail needs the headroom.
+* A 25 uA current source under the upper leg put its flicker, times 12 kohm, on the pair's gate.
+* 12 kohm over 53 kohm, 0.30 V at tt and 0.27 V at ss_cold
 XRshiftp inp shiftp vss sky130_fd_pr__res_high_po w=1 l=20
 XRshiftn inn shiftn vss sky130_fd_pr__res_high_po w=1 l=20
-* 25 uA from long devices for low mismatch
-Xsourcep shiftp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsourcen shiftn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRsinkp shiftp vss vss sky130_fd_pr__res_high_po w=1 l=88
+XRsinkn shiftn vss vss sky130_fd_pr__res_high_po w=1 l=88
 
 * Bypass shifters
 * 0.8 pF, about five times the pair's gate
@@ -62,9 +62,9 @@ Xbalance balance balance vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96
 * half of each side's current
 Xmirror_out convert mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xbalance_out fold balance vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* short devices keep the fold's pole far above the mirror's
-Xfold fold fold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfold_out convert fold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 um2 each against flicker, which at l = 0.15 set most of the converter's noise
+Xfold fold fold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xfold_out convert fold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Square up
 * The lvt pfet raises the first threshold at ss, where the plain pfet is weakest, which offsets the

@@ -619,3 +619,16 @@ def test_stage_lines_name_the_flat_core_nets(tmp_path):
     # the hierarchical names are missing from the flat core, which fails rather than skipping the run
     with pytest.raises(MeasureError, match="no net for the injection convert"):
         jitter.stage_lines(levels, circuits)
+
+
+def test_referred_stages_take_gain_times_input_slope():
+    slopes = {"x": 2e9, "outbuf_convert": 1e9, "outbuf_square1": 3e9, "outbuf_gated": 4e9, "d1": 5e8}
+    gains = {"outbuf_convert": -20.0, "outbuf_square1": 5.0, "outbuf_copy": -8.0}
+    result = jitter.effective_slopes(slopes | {"outbuf_copy": 1e9}, gains)
+    # the converter is driven by X, the first inverter by the converter, the copy by gated
+    assert result["outbuf_convert"] == pytest.approx(20 * 2e9)
+    assert result["outbuf_square1"] == pytest.approx(5 * 1e9)
+    assert result["outbuf_copy"] == pytest.approx(8 * 4e9)
+    assert result["d1"] == 5e8 and result["outbuf_gated"] == 4e9
+    with pytest.raises(MeasureError):
+        jitter.effective_slopes(slopes, {"outbuf_convert": 0.0})

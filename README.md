@@ -52,7 +52,7 @@ The core holds both interpolators, the XOR, the output buffer and the A, B and X
 
 Each block is a stack of rows, with the met3 trunks of its nets in channels at both sides and met4 buses between the blocks. Equal transistors on one source are interleaved around that source (ABBA where each has two fingers or more), and pairs that share both drains, such as the interpolator's tap pairs and the XOR's upper quad, are interleaved with each other. Every row and every p-well pocket ends in a dummy whose gate, drain and source sit on one net, so LVS drops it. Each load resistor is split into two parallel legs, interleaved ABBA between two shorted dummy legs. The XOR's followers and lower pair and the output buffer's level shifters sit in p-well pockets over deep n-well, each with its body tap on its source. Xdirect is the mirror image of Xdelayed, which is the same drawn cell, and the A and B routes mirror each other, with equal length and equal neighbours.
 
-`make extract` draws the core, has `signoff extract` write Magic's C-only extraction to `build/extracted/core.spice`, and runs `layout/fingers.py` over it. Magic extracts every finger as a device of its own, 416 transistors against 190 in the schematic, which doubled the cost of every closed-loop run (see the design notes). The script joins the fingers that share all four nets, width and length into one instance with m and the kit's mult parameter set to their count, so each finger keeps its width's model bin and the group keeps the mismatch of all its fingers, and it drops the 577 capacitors under 0.1 fF, which hold 27 of the 5804 fF. `signoff/damsel.toml` simulates that joined netlist (`build/extracted/core.joined.spice`) in every top-level row; `signoff/core.toml` signs off the drawn core on Magic's own extraction.
+`make extract` draws the core, has `signoff extract` write Magic's C-only extraction to `build/extracted/core.spice`, and runs `layout/fingers.py` over it. Magic extracts every finger as a device of its own, 431 transistors against 149 in the schematic (LVS matches 205 devices, resistors and capacitors included), which doubled the cost of every closed-loop run (see the design notes). The script joins the fingers that share all four nets, width and length into one instance with m and the kit's mult parameter set to their count, so each finger keeps its width's model bin and the group keeps the mismatch of all its fingers, and it drops the 598 capacitors under 0.1 fF, which hold 28 of the 6267 fF. The joined netlist holds 193 transistor instances. `signoff/damsel.toml` simulates that joined netlist (`build/extracted/core.joined.spice`) in every top-level row; `signoff/core.toml` signs off the drawn core on Magic's own extraction.
 
 These figures come from `signoff run signoff/core.toml` in the CI run of commit 9ae5394 (`.ci/run` on a clean clone with an empty HOME; core took 377 s there). `xor_tail_v` is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
 
@@ -229,7 +229,7 @@ The times from func to delay are wall times of single `signoff sim` runs of comm
 
 ### Restart from the settled loops
 
-The spur, step and supply benches settle the doubler from enable for 1 us, then restart it from where settling left it and lead in before they measure: 0.4 us for spur, duty_step and supply, 0.8 us for delay_step. Settling runs with a 100 ps step limit, half the cost of the benches' own 50 ps, and the lead-in runs at 50 ps. The restart holds 39 nodes at their settled values for the operating point: both integrators, both sensing filters and the duty loop's replica, the input coupling, the limiter, the chain taps and the outputs (see `benches/restart.inc`). signoff keeps a run's mismatch sample across ngspice's reset, so settling and measuring see the same sample.
+The spur, step and supply benches settle the doubler from enable for 1 us, then restart it from where settling left it and lead in before they measure: 0.4 us for spur, duty_step and supply, 0.8 us for delay_step. Settling runs with a 100 ps step limit, half the cost of the benches' own 50 ps, and the lead-in runs at 50 ps. The restart holds 41 nodes at their settled values for the operating point: both integrators and the node behind the delay loop's zero, both sensing filters and the duty loop's replica, the input coupling, the limiter, the chain taps, the outputs and nbias, which is held at its mean over the last 40 ns of settling because its filter would keep any error for about 40 us (see `benches/restart.inc`). signoff keeps a run's mismatch sample across ngspice's reset, so settling and measuring see the same sample.
 
 The four thresholds restart at their operating-point values, which are their settled values, since each is a divider of vdd that enable does not switch. The core's inner nodes are left to the operating point, since the extracted core names them otherwise, and they kick ctl2 by a few mV at the restart. At ff_hot and 200 MHz that kick was still dying 0.4 us later, with ctl2 falling by 3.7% of the step's change over the 100 ns before the step, so delay_step waits 0.8 us, after which the drift read 0.8% (commit 7a9d8d1). The step benches print that drift as `pre_step_drift_pct`.
 
