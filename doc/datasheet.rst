@@ -441,8 +441,8 @@ takes about 7 ms, against 130 to 310 s for one spur run on the transistors.
 What stays unmet
 ----------------
 
-Two rows of the specification are missed after three recorded attempts each.
-They stand in the project's pending list.
+One row of the specification is missed and stands in the project's pending
+list. The locked specification marks it out of reach.
 
 .. list-table::
    :header-rows: 1
@@ -454,20 +454,14 @@ They stand in the project's pending list.
      - State
    * - added_jitter
      - at most 600 fs
-     - 1457 fs at tt and 1450 fs at ss_cold (release run of commit ba3fcad,
-       extracted core, estimate from .noise)
-     - Missed after three circuit attempts. The largest terms at tt are the
-       limiter's first stage (747 fs), the output buffer's converter
-       (742 fs), the bias diode through nbias (514 fs) and the limiter's
-       second stage (501 fs). Each term would have to fall by about 2.4
-       times.
-   * - delay_loop_overshoot
-     - at most 10%
-     - 11.2% at ff_hot and 200 MHz (release run of commit ba3fcad, extracted
-       core)
-     - Missed after three attempts. 7.4% at tt and 200 MHz in the same run. A
-       larger integrator would slow the start that the output duty row holds
-       at 1 us.
+     - 1234 fs at tt and 1288 fs at ss_cold (``signoff sim`` of the jitter
+       bench on commit 38cf414, extracted core, estimate from .noise)
+     - Out of reach at 16 mA with this topology. Every stage is CML at a
+       fixed swing and delay, so its jitter falls only as 1/sqrt(I). The
+       largest terms at tt are the limiter's first stage (689 fs), the
+       direct interpolator (624 fs), the limiter's second stage (523 fs)
+       and the delayed interpolator's weights (500 fs). The design notes
+       give each block's current for 600 fs.
 
 The model's sweep also finds a tail that the eight transistor samples of the
 fin_spur row do not reach: at ss_cold, 17 of its 16000 runs lie below 26 dBc.

@@ -1022,73 +1022,108 @@ Band and total
 
 Figures
    These come from ``signoff sim`` runs of the jitter bench at tt and ss_cold
-   on commit 7a9d8d1, on the extracted core with the core's parts split on
-   its schematic. Each whole-core check read 0.88 to 0.94 at tt, so the
-   extraction lowers the core's own noise at each crossing a little. Taps 2,
-   3 and 4 carry 56%, 43% and 1.6% of the interpolator's current at tt and
-   73%, 27% and 0.2% at ss_cold, so d3 counts with a weight of 0.44 at tt and
-   0.27 at ss_cold. A path's figure is the quadrature sum of its stages, with
-   the chain cells weighted.
+   on the circuit of commit 38cf414, on the extracted core with the core's
+   parts split on its schematic, with each stage held as the sections above
+   describe. Taps 2, 3 and 4 carry 37%, 58% and 5% of the interpolator's
+   current at tt and 73%, 27% and 0.2% at ss_cold, so d3 counts with a weight
+   of 0.63 at tt and 0.28 at ss_cold. A path's figure is the quadrature sum
+   of its stages, with the chain cells weighted. The figures of commit
+   7a9d8d1, before the corrections and the circuit changes of this section's
+   fourth attempt, stand beside them.
 
    .. list-table::
       :header-rows: 1
-      :widths: 40 14 14
+      :widths: 40 14 14 14
 
       * - Term
         - tt (fs)
         - ss_cold (fs)
+        - tt, commit 7a9d8d1 (fs)
       * - Limiter stage 1, own devices, in the duty loop
-        - 747
-        - 829
+        - 689
+        - 777
+        - 747 (with Rgate)
       * - ref1 (duty loop's replica) at stage 1, in the duty loop
+        - 164
+        - 130
         - 163
-        - 132
+      * - Limiter input network (Rgate, coupling, bias divider) through the
+          measured edge sensitivity
+        - 192
+        - 253
+        - counted in stage 1
       * - Limiter stage 2, own devices, in the duty loop
+        - 523
+        - 518
         - 501
-        - 529
       * - Chain cells d1 to d6, each before its weight
+        - 234 to 290
+        - 250 to 312
         - 281 to 306
-        - 290 to 323
       * - Direct interpolator
+        - 624
+        - 683
         - 246
-        - 238
       * - Delayed interpolator, devices on B
+        - 235
+        - 407
         - 326
-        - 411
       * - Delayed interpolator, weight devices, in the delay loop
+        - 500
+        - 166
         - 214
-        - 115
       * - Thresholds at the delayed interpolator, in the delay loop
+        - 82
+        - 17
         - 31
-        - 14
       * - XOR, A crossing / B crossing
+        - 168 / 257
+        - 227 / 250
         - 231 / 380
-        - 193 / 377
-      * - Output buffer, CML driver
+      * - Output buffer, CML stage
+        - 76
+        - 66
         - 209
-        - 167
-      * - Output buffer, converter / inverters / NAND / driver
-        - 742 / 173, 155 / 139 / 79
-        - 758 / 220, 210 / 184 / 45
-      * - ctl1, ctl2 and nbias through both loops
-        - 287, 70, 514
-        - 274, 69, 152
+      * - Output buffer, converter / inverters / NAND / driver / copy
+        - 84 / 44, 6 / 4 / 14 / 12
+        - 79 / 35, 10 / 1 / 15 / 11
+        - 742 / 173, 155 / 139 / 79 / none
+      * - ctl1, ctl2, nbias and the gate offset through both loops
+        - 423, 85, 143, 192
+        - 428, 132, 119, 253
+        - 287, 70, 514, none
       * - Direct and delayed path at out_cmos
+        - 1096, 1161
+        - 1189, 1156
         - 1257, 1401
-        - 1335, 1490
-      * - Added jitter, CMOS output (worst) / CML output
-        - 1457 / 1239
-        - 1450 / 1195
+      * - Added jitter, worst output
+        - 1234
+        - 1288
+        - 1457
 
-   The loops read 1.31 MHz at 69 degrees (duty) and 1.00 MHz at 80 degrees
-   (delay) at tt, and 1.62 MHz at 61 degrees and 1.09 MHz at 78 degrees at
-   ss_cold. Stage 1's largest devices are Rgate (358 fs at tt) and the input
-   pair (310 fs each), stage 2's its pair (343 fs each). The converter's are
-   its level shifters and their current sources (xshiftn 320 fs, xshiftp
-   312 fs, xsourcen 286 fs at tt). nbias moves every edge through the bias
-   diode alone, 512 fs at tt and 151 fs at ss_cold.
+   The loops read 1.32 MHz at 69 degrees (duty) and 0.90 MHz at 90 degrees
+   (delay) at tt, and 1.62 MHz at 63 degrees and 2.75 MHz at 87 degrees at
+   ss_cold. Held at the real crossing, each CML stage's tail is now its
+   largest device (stage 1's tail 491 fs and each chain cell's about
+   220 fs at tt in the first run with the real crossings, on commit
+   863903c), and the direct interpolator's term is mostly its steering
+   source and bump mirrors (327, 169 and 168 fs), whose current noise its
+   tails carry once its pairs have switched. The edges move by 4.2 ps per mV
+   of gate offset (RMS over the output edges) at tt and 6.5 at ss_cold.
 
-   The row has had two circuit attempts. The first, on the control paths
+   The output buffer's single-ended stages are taken back to their inputs
+   (see Each stage at its own crossing): the converter's DC gain at balance
+   is 20 and its referred slope 30.9 V/ns against 1.9 V/ns at its output, and
+   each inverter's gain is 9 to 12. The transient check finds that this
+   undercounts current noise put into the converter's output by 4.4 times
+   (see Transient check). Taken over the output's own slope, 16 times less
+   steep than the referred one, the same noise would be overcounted by about
+   3.7 times, so neither way holds for the converter's output node, which
+   slews between its rails. With the buffer's
+   single-ended terms scaled up by the check's 4.4, the total at tt would be
+   about 1300 fs.
+
+   The row has had four circuit attempts. The first, on the control paths
    (filtered ref1, 100 uA lift followers, the ladder at 60 uA, 25 uA
    steering, degenerated bump mirrors, pairs sized for a quarter of their
    thermal noise in flicker), read 2059 fs at tt on the schematic (commit
@@ -1103,9 +1138,63 @@ Figures
    at tt: Rgate's term fell from 358 to 329 fs and stage 2's pair from 343 to
    321 fs each, but the larger gates slowed stage 1's output and raised its
    pair's terms from 310 to 325 fs, and ``edge_range`` rose from 5.5% to 6.0%
-   at ff_hot, 100 C and 125 MHz for the same reason. At 600 fs every term
-   above would have to fall by about 2.4 times; the converter and the
-   limiter's two stages alone make 1.2 ps at tt, and the row stays open.
+   at ff_hot, 100 C and 125 MHz for the same reason. The fourth filtered the
+   bias diode (nbias 514 to 143 fs), rebuilt the converter with the
+   headroom that it lacked, and corrected the estimate as described above:
+   1234 fs at tt and 1288 fs at ss_cold on commit 38cf414.
+
+Scaling to 600 fs
+   Each CML stage runs at a swing and delay that the specification fixes, so
+   its capacitance must grow with its current, and its jitter falls only as
+   1/sqrt(I). The table takes each block's share of the added jitter at tt
+   on commit 38cf414 (a block in one path counts half its variance, a chain
+   cell with its weight) against its current. The slow nodes (ctl1, ctl2,
+   nbias and the gate offset) do not scale with the signal current and
+   already make 493 fs of the 600 fs. Scaling every block below by the same
+   factor then needs 10.9 times its current, 159 mA in all. Even with the
+   slow nodes silent, the factor would be 3.5, 52 mA, against the 16 mA
+   that the whole doubler may draw.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 14 16 22
+
+      * - Block
+        - Current at tt (mA)
+        - Share of added jitter (fs)
+        - Current for 600 fs in all (mA)
+      * - Limiter stage 1, with its trim pair
+        - 1.4
+        - 708
+        - 15.3
+      * - Limiter stage 2
+        - 1.0
+        - 523
+        - 10.9
+      * - Chain, d1 to d6
+        - 6.0
+        - 306
+        - 65.5
+      * - Direct interpolator
+        - 1.0
+        - 442
+        - 10.9
+      * - Delayed interpolator
+        - 1.0
+        - 395
+        - 10.9
+      * - XOR
+        - 1.85
+        - 217
+        - 20.2
+      * - Output buffer, CMOS path
+        - 2.3
+        - 96
+        - 25.1
+      * - Slow nodes (ctl1, ctl2, nbias, gate offset)
+        - not scaled
+        - 493
+        - not scaled
 
 Transient check
    ``make jitter-check`` tests the method against transients that carry
@@ -1120,9 +1209,14 @@ Transient check
    extracted core the check first stopped at its settled run, which asked
    for the schematic's hierarchical core net names that the flat extraction
    does not have; where the core is extracted, the check now runs the core's
-   schematic, on which the estimate splits the core. The run at tt on commit 7a9d8d1 (``signoff sim`` of the
-   jitter_check bench, 18 minutes of wall time) gave these figures, and with
-   120 crossings each RMS carries about 6.5% of statistical error.
+   schematic, on which the estimate splits the core. Seeded noise into
+   stage 1's tail and into its gate (a current between gate and mid) checks
+   the real crossings and the gate's edge sensitivity. The gate source is
+   predicted through the open-loop sensitivity, since every transient of the
+   check holds both loops open. The run at tt on the circuit of commit
+   38cf414 (``signoff sim`` of the jitter_check bench, about 10 minutes of
+   wall time) gave these figures, and with 120 crossings each RMS carries
+   about 6.5% of statistical error.
 
    .. list-table::
       :header-rows: 1
@@ -1136,57 +1230,72 @@ Transient check
       * - Current noise into the limiter's stage 1 output
         - stage 1 output
         - 3000
-        - 3117
-        - 1.04
+        - 2945
+        - 0.98
       * - Current noise into the limiter's stage 1 output
         - limiter output
         - 3000
-        - 3092
-        - 1.03
+        - 2995
+        - 1.00
       * - Current noise into the limiter's stage 1 output
         - every out_cmos edge
         - 3000
-        - 3272
-        - 1.09
+        - 3056
+        - 1.02
+      * - Current noise into stage 1's tail
+        - stage 1 output
+        - 3000
+        - 2330
+        - 0.78
+      * - Current noise into stage 1's tail
+        - every out_cmos edge
+        - 3000
+        - 2452
+        - 0.82
+      * - Current between stage 1's gate and mid
+        - every out_cmos edge
+        - 3000
+        - 2934
+        - 0.98
       * - Current noise into d3's output
         - t3
         - 3000
-        - 2985
-        - 0.99
+        - 2670
+        - 0.89
       * - Current noise into d3's output
-        - B, with d3's weight of 0.581
-        - 1743
-        - 2005
-        - 1.15
+        - B, with d3's weight of 0.637
+        - 1912
+        - 1972
+        - 1.03
       * - Current noise into d3's output
         - out_cmos edges from B
-        - 1743
-        - 2184
-        - 1.25
+        - 1912
+        - 2001
+        - 1.05
       * - Current noise into tail 2 of the delayed interpolator
         - B
         - 3000
-        - 2635
-        - 0.88
+        - 2843
+        - 0.95
       * - Current noise into tail 2 of the delayed interpolator
         - out_cmos edges from B
         - 3000
-        - 2793
-        - 0.93
+        - 2870
+        - 0.96
       * - Current noise into the converter's output
         - every out_cmos edge
         - 3000
-        - 2518
-        - 0.84
+        - 13100
+        - 4.37, a listed miss
 
-   The same source taken at the limiter's output, with stage 2 at its
-   crossing, predicts 4128 fs, 1.33 times what the limiter's output
-   measured, which is what counting the limiter as one stage overstated.
-   Where noise enters a stage, the estimate holds to within about 15%. The
-   share rule undercounts the cell that feeds the mid-swing tap: d3's noise
-   reaches B with a weight of about 0.67 of its own jitter, against a current
-   share of 0.58, because the other tap is nearly settled when B crosses.
-   Treat the chain's figure as about 15% low at that cell.
+   Every source that enters a CML stage agrees within 22%. The converter's
+   source misses, so ``make jitter-check`` exits with an error: its stage is
+   taken back to its input through its DC gain (see Figures), which holds for
+   noise at its input but not for current into its slewing output. This miss
+   stays in the check. The same source taken at the limiter's output, with
+   stage 2 at its crossing, predicts 3730 fs, 1.24 times what the limiter's
+   output measured, which is what counting the limiter as one stage
+   overstated.
 
 Behavioural model
 -----------------
