@@ -192,8 +192,11 @@ def table_rows(config, limits, values, report, root):
             middle = number(statistics.median(typical)) if typical else "no tt point"
         else:
             low = middle = high = "not measured"
-        lines.append([name + label, limit_text(row), low, middle, high, row.get("unit", ""),
-                      netlist_rule(config, bench, root), status_text(row, report, bool(numbers))])
+        status = status_text(row, report, bool(numbers))
+        # a pending row may wait for a bench that is not built yet
+        built = bench == "model" or bench in {entry.get("name") for entry in config.get("bench", [])}
+        netlist = netlist_rule(config, bench, root) if built or not status.endswith("pending") else "not built yet"
+        lines.append([name + label, limit_text(row), low, middle, high, row.get("unit", ""), netlist, status])
     return lines
 
 

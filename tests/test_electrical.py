@@ -147,3 +147,33 @@ def test_run_outside_a_clone_fails(tmp_path):
     assert result.returncode == 1
     assert "lies in no clone of the project" in result.stderr
     assert not out.exists()
+
+
+def with_unbuilt_row(tmp_path, pending):
+    """The case with one more row on a bench that the configuration lacks, pending or not."""
+    case = tmp_path / "case"
+    shutil.copytree(CASE, case)
+    (case / "signoff").mkdir()
+    (case / "signoff" / "damsel.toml").write_text("")
+    with open(case / "limits.toml", "a") as handle:
+        handle.write('\n[[spec]]\nname = "logic"\nfigure = "logic_bench.failures"\nmax = 0\nunit = "count"\n')
+    report = case / "run" / "report.json"
+    item = '{"name": "logic", "status": "fail", "text": "there is no [[bench]] named logic_bench yet"'
+    item += ', "pending": "the logic is not built yet"}' if pending else "}"
+    report.write_text(report.read_text().replace('    {"name": "cycles"', f"    {item},\n    {{\"name\": \"cycles\""))
+    command = [sys.executable, GENERATOR, "--run", "CI of commit 0000000", "--folder", str(case / "run"),
+               "--config", str(case / "damsel.toml"), "--root", str(case), "--out", str(tmp_path / "electrical.rst")]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+
+
+def test_pending_row_without_its_bench_is_not_built(tmp_path):
+    result = with_unbuilt_row(tmp_path, pending=True)
+    assert result.returncode == 0, result.stderr
+    table = {cells[0]: cells[1:] for cells in rows(tmp_path / "electrical.rst")}
+    assert table["logic"][5:] == ["not built yet", "CI of commit 0000000", "not measured, pending"]
+
+
+def test_unpending_row_without_its_bench_fails(tmp_path):
+    result = with_unbuilt_row(tmp_path, pending=False)
+    assert result.returncode == 1
+    assert "no bench named logic_bench" in result.stderr

@@ -18,31 +18,34 @@ The duty loop senses the output of the first chain cell (d1), whose two levels s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/damsel.toml --release` on a clean clone of commit ba3fcad beside `../shared` (run on this project's 8-core machine with an empty HOME), which took 4101 s with the core's extraction and the model's build. Its verdict was `SIGNOFF FAIL`: lock passed, the planted faults passed (both caught, 544 s), and spec failed on the two rows that stay open, added_jitter and delay_loop_overshoot, because a release allows no open item. The project cannot mark those two rows out of reach, since that key belongs to the locked rows. Every figure of the rows that the CI run of commit 9ae5394 also ran was the same there to the printed digit; model_fin_spur is new. The drawn core's figures come from `signoff run signoff/core.toml` in that CI run (see Drawn core). Every top-level row simulates schematic blocks around the drawn core's C-only extraction with each transistor's fingers joined. signoff prints such a row as "met on the schematic", since the blocks outside the core are not drawn; the limiter and xor benches run those blocks' schematics alone. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The model row compares the behavioural model with the extracted core on the same sample. Each figure is the worst over the corners, points and samples that its row runs. Rows that miss stand in `signoff/pending` with their reason. The datasheet, `doc/datasheet.rst`, gives each row's least, typical and greatest figure.
+Every figure below comes from `.ci/run` on a clean clone of commit 345588c beside `../shared`, with an empty HOME, on this project's 8-core machine otherwise idle. It took 1626 s in all, of which `signoff run signoff/damsel.toml` took 1499 s and `signoff run signoff/core.toml` 108 s. The core's verdict was `SIGNOFF PASS` and the doubler's `SIGNOFF OPEN`: lock passed, the three planted faults were caught (371 s), and spec is open only on the rows in `signoff/pending`, which are added_jitter and the divider mode's rows that are not built yet. Every top-level row simulates schematic blocks around the drawn core's C-only extraction with each transistor's fingers joined. signoff prints such a row as "met on the schematic", since the blocks outside the core are not drawn; the limiter and xor benches run those blocks' schematics alone. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The model rows compare the behavioural model with the extracted core on the same sample. Each figure is the worst over the corners, points and samples that its row runs. The datasheet, `doc/datasheet.rst`, gives each row's least, typical and greatest figure from an earlier run (see its table's title).
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | doubles_tt | 2 cycles per input cycle | 2 on both outputs | tt, whole input range | extracted core | met |
 | doubles_corners | 2 cycles per input cycle | 2 on both outputs | every corner | extracted core | met |
-| fin_spur | at least 26 dBc, 8 mismatch samples | 32.7 dBc | ff_hot, 200 MHz, sample 6 | extracted core | met |
-| f4_spur | at least 26 dBc | 35.2 dBc | ss_cold at 100 C, 200 MHz | extracted core | met |
-| fin_spur_40 (stretch) | at least 40 dBc | 40.2 dBc | tt, 200 MHz | extracted core | met |
-| added_jitter | at most 600 fs | 1457 fs at tt, 1450 fs at ss_cold (estimate from .noise) | tt, CMOS output | extracted core, split on its schematic | missed, pending |
-| limiter_duty | at most 0.5% | 0.315% | ff_hot, 125 MHz, 45% input | extracted core | met |
-| output_duty | at most 1% | 0.443% | ss_cold, 200 MHz, 55% input | extracted core | met |
-| output_duty_05 (stretch) | at most 0.5% | 0.443% | ss_cold, 200 MHz, 55% input | extracted core | met |
-| duty_loop_overshoot | at most 10% | 9.35% | ss_cold, 200 MHz | extracted core | met |
-| delay_loop_overshoot | at most 10% | 11.2% | ff_hot, 200 MHz | extracted core | missed, pending |
-| supply_current | at most 16 mA | 15.22 mA | tt | extracted core | met |
-| model_fin_spur | within 3 dB, 2 samples at tt | 1.38 dB (model 39.65 dBc, transistors 41.03 dBc) | tt, sample 2 | model against extracted core | met |
-| xor_tail_headroom | at least 0.2 V | 0.217 V on the XOR's schematic, 0.231 V on the extracted core | ss_cold | XOR schematic; extracted core in `signoff/core.toml` | met |
-| edge_range | at least 5% | 5.56% | ff_hot at 100 C, 125 MHz | limiter schematic | met |
-| delay_low_end | at most 90 deg | 89.02 deg | ss_cold at 100 C, 200 MHz | extracted core | met |
-| delay_high_end | at least 90 deg | 92.22 deg | ff_hot at -40 C, 125 MHz | extracted core | met |
+| fin_spur | at least 26 dBc, 8 mismatch samples | 32.3 dBc | tt, 200 MHz, sample 7 | extracted core | met |
+| f4_spur | at least 26 dBc | 43.1 dBc | ff_hot at 100 C, 125 MHz | extracted core | met |
+| fin_spur_40 (stretch) | at least 40 dBc | 42.4 dBc | tt, 200 MHz | extracted core | met |
+| added_jitter | at most 600 fs | 1234 fs at tt, 1288 fs at ss_cold (estimate from .noise) | ss_cold, CML output | extracted core, split on its schematic | missed, out of reach, pending |
+| limiter_duty | at most 0.5% | 0.335% | ff_hot, 125 MHz, 45% input | extracted core | met |
+| output_duty | at most 1% | 0.412% | ff_hot, 125 MHz, 55% input | extracted core | met |
+| output_duty_05 (stretch) | at most 0.5% | 0.412% | ff_hot, 125 MHz, 55% input | extracted core | met |
+| duty_loop_overshoot | at most 10% | 7.66% | ss_cold, 200 MHz | extracted core | met |
+| delay_loop_overshoot | at most 10% | 1.86% | ff_hot, 200 MHz | extracted core | met |
+| supply_current | at most 16 mA | 15.96 mA | tt | extracted core | met |
+| model_fin_spur | within 3 dB, 2 samples at tt | 1.51 dB (model 44.36 dBc, transistors 45.87 dBc) | tt, sample 2 | model against extracted core | met |
+| model_fin_level (own row) | at least 26 dBc | 44.4 dBc | tt, sample 2 | model | met |
+| xor_tail_headroom | at least 0.2 V | 0.222 V on the XOR's schematic, 0.232 V on the extracted core | ss_cold | XOR schematic; extracted core in `signoff/core.toml` | met |
+| converter_tail_headroom (own row) | at least 0.2 V | 0.382 V on the schematic, 0.348 V on the extracted core | ss_cold | xor bench's schematic; core bench | met |
+| cml_f4_spur (own row) | at least 26 dBc | 30.7 dBc | ss_cold at 100 C, 200 MHz | extracted core | met |
+| edge_range | at least 5% | 5.96% | ff_hot at 100 C, 125 MHz | limiter schematic | met |
+| delay_low_end | at most 90 deg | 89.19 deg | ss_cold at 100 C, 200 MHz | extracted core | met |
+| delay_high_end | at least 90 deg | 92.06 deg | ff_hot at -40 C, 125 MHz | extracted core | met |
 | interpolator_monotonic | 0 reversals | 0 | every corner | extracted core | met |
 | lock_slope (own row) | at least 0.7 | 0.74 | ss_cold | extracted core | met |
 
-The thinnest margins are delay_low_end (1.0 deg), delay_high_end (2.2 deg), duty_loop_overshoot (0.65 points), xor_tail_headroom on the XOR's schematic (17 mV) and edge_range (0.56 points).
+The thinnest margins are supply_current (0.04 mA), delay_low_end (0.8 deg), edge_range (0.96 points), delay_high_end (2.1 deg) and xor_tail_headroom on the XOR's schematic (22 mV). The delay step at ff_hot and 200 MHz still creeps back by 11% of its change per us over its last 100 ns (`final_slope_pct_per_us`), through the interpolator's slow steering leg, which the delay loop's zero keeps from overshooting. The locked added_jitter row lists its three attempts as text under out_of_reach, while signoff reads each entry as the path of a record file, so signoff reports the row as an error and it stays open through `signoff/pending`.
 
 ## Drawn core
 
@@ -52,17 +55,18 @@ The core holds both interpolators, the XOR, the output buffer and the A, B and X
 
 Each block is a stack of rows, with the met3 trunks of its nets in channels at both sides and met4 buses between the blocks. Equal transistors on one source are interleaved around that source (ABBA where each has two fingers or more), and pairs that share both drains, such as the interpolator's tap pairs and the XOR's upper quad, are interleaved with each other. Every row and every p-well pocket ends in a dummy whose gate, drain and source sit on one net, so LVS drops it. Each load resistor is split into two parallel legs, interleaved ABBA between two shorted dummy legs. The XOR's followers and lower pair and the output buffer's level shifters sit in p-well pockets over deep n-well, each with its body tap on its source. Xdirect is the mirror image of Xdelayed, which is the same drawn cell, and the A and B routes mirror each other, with equal length and equal neighbours.
 
-`make extract` draws the core, has `signoff extract` write Magic's C-only extraction to `build/extracted/core.spice`, and runs `layout/fingers.py` over it. Magic extracts every finger as a device of its own, 431 transistors against 149 in the schematic (LVS matches 205 devices, resistors and capacitors included), which doubled the cost of every closed-loop run (see the design notes). The script joins the fingers that share all four nets, width and length into one instance with m and the kit's mult parameter set to their count, so each finger keeps its width's model bin and the group keeps the mismatch of all its fingers, and it drops the 598 capacitors under 0.1 fF, which hold 28 of the 6267 fF. The joined netlist holds 193 transistor instances. `signoff/damsel.toml` simulates that joined netlist (`build/extracted/core.joined.spice`) in every top-level row; `signoff/core.toml` signs off the drawn core on Magic's own extraction.
+`make extract` draws the core, has `signoff extract` write Magic's C-only extraction to `build/extracted/core.spice`, and runs `layout/fingers.py` over it. Magic extracts every finger as a device of its own, 429 transistors against 147 in the schematic (LVS matches 193 devices, the others being resistors and capacitors), which doubled the cost of every closed-loop run (see the design notes). The script joins the fingers that share all four nets, width and length into one instance with m and the kit's mult parameter set to their count, so each finger keeps its width's model bin and the group keeps the mismatch of all its fingers, and it drops the 600 capacitors under 0.1 fF, which hold 28 of the 6409 fF. The joined netlist holds 191 transistor instances. `signoff/damsel.toml` simulates that joined netlist (`build/extracted/core.joined.spice`) in every top-level row; `signoff/core.toml` signs off the drawn core on Magic's own extraction.
 
-These figures come from `signoff run signoff/core.toml` in the CI run of commit 9ae5394 (`.ci/run` on a clean clone with an empty HOME; core took 377 s there). `xor_tail_v` is taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
+These figures come from `signoff run signoff/core.toml` in the CI run of commit 345588c (`.ci/run` on a clean clone with an empty HOME; core took 108 s there). `xor_tail_v` and `converter_tail_v` are taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS, Magic and netgen | 175 devices and 24 ports match |
-| Area | 85972 um² (241.0 x 356.7 um) |
-| Wiring capacitance | 5804 fF |
-| xor_tail_headroom (at least 0.2 V) | 0.529 V at tt, 0.231 V at ss_cold, 0.853 V at ff_hot |
+| LVS, Magic and netgen | 193 devices and 24 ports match |
+| Area | 93948 um² (241.0 x 389.8 um) |
+| Wiring capacitance | 6409 fF |
+| xor_tail_headroom (at least 0.2 V) | 0.531 V at tt, 0.232 V at ss_cold, 0.853 V at ff_hot |
+| converter_tail_v (printed, no row in this configuration) | 0.612 V at tt, 0.348 V at ss_cold, 0.862 V at ff_hot |
 | Planted fault (B pair crossed at the XOR) | caught by LVS |
 
 ## Behavioural model
@@ -107,7 +111,8 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 | Fault | Patch | Row that must fail |
 |---|---|---|
 | The limiter's trim degeneration resistor drawn ten times too long | `trim_resistor.patch` | edge_range |
-| One leg of the duty loop's n-side divider typed 668.6 um for 686.6 um | `duty_divider.patch` | limiter_duty |
+| One leg of the duty loop's n-side divider typed 668.6 um for 686.6 um (`duty_divider_transistors`) | `duty_divider.patch` | limiter_duty |
+| The same slip, on the model's own row (`duty_divider_model`) | `duty_divider.patch` | model_fin_level (own row, the model's f_in spur at least 26 dBc at tt) |
 | The XOR's B pair crossed in the drawn core (`signoff/core.toml`) | `crossed_b_route.patch` | LVS |
 
 The divider fault reaches a figure of the model: the model bench reads the duty loop's target from the divider that it changes. With the patch on the files of commit 168397a, `signoff sim` of the settle bench at tt (45% input, 200 MHz) read a limiter duty error of 1.31% against the 0.5% limit, and the model bench at tt read:
@@ -119,8 +124,8 @@ The divider fault reaches a figure of the model: the model bench reads the duty 
 | 1, without the fault | 49.92% | 39.82 dBc | 40.50 dBc | 0.68 |
 | 2, without the fault | 50.03% | 39.65 dBc | 41.03 dBc | 1.38 |
 
-The rows without the fault come from the model bench of the release run named under Results (commit ba3fcad).
-The model follows the fault within 0.4 dB, and the transistors' f_in spur falls below the fin_spur row's 26 dBc as well.
+The rows without the fault come from the model bench of the release run of commit ba3fcad.
+The model follows the fault within 0.4 dB, and the transistors' f_in spur falls below the fin_spur row's 26 dBc as well. Since commit 345588c the faults check shows the model's own figure falling in CI: the `duty_divider_model` entry runs the model bench with the patch and must fail `model_fin_level`, and in the CI run named under Results the model's f_in spur with the patch read 23.47 and 24.06 dBc on the two samples, against 50.29 and 44.36 dBc without it. The same run caught the other two: edge_range fell to 1.64% and limiter_duty rose to 1.84%.
 
 ## Ports
 
