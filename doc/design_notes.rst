@@ -1352,10 +1352,10 @@ Model 3.3 dB from the transistors on one sample
    still on current sources (commit cbe92b1), the model bench at tt read
    3.29 dB on sample 1 (model 45.55 dBc, transistors 42.26 dBc) and 1.53 dB
    on sample 2, so ``model_fin_spur`` missed (``signoff sim`` of the model
-   bench, extracted core). On every sample run this session the model's
-   duty loop settled 4 to 5 mV of ctl1 below the transistors' (0.912 against
-   0.916 V on sample 1), which the block runs also show before any change of
-   this session (0.899 against 0.903 V on the delay loop's branch). At
+   bench, extracted core). On every sample of these runs the model's duty
+   loop settled 4 to 5 mV of ctl1 below the transistors' (0.912 against
+   0.916 V on sample 1), and the model bench on the delay loop's zero alone
+   (commit e2c477c) showed the same (0.899 against 0.903 V). At
    spurs near 42 to 45 dBc a fraction of a ps of alternation moves the
    figure by several dB, so the row's margin is thin there. The cause of the
    offset was not found. After the converter's shift became a divider, the
