@@ -295,9 +295,9 @@ def output_edges(time, value, level, start, stop):
 def held_schedule(period):
     """Moment each slow node and the gate step up and back, and the windows that end 1 ns before each move.
 
-    The held nodes are compared with a base window before the first move. The gate's step is about 5 ps of
-    edge move, small against the drift over the held nodes' steps, so it rests for a dwell after them and
-    is compared with a window of its own just before it steps.
+    The held nodes are compared with a base window before the first move. The gate rests for a dwell after
+    them and is compared with a window of its own just before it steps, which keeps any drift over the
+    held nodes' steps out of its reading.
     """
     steps = {}
     start = HELD_START
