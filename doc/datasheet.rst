@@ -168,9 +168,10 @@ Bias
    Feed 50 uA into ibias. The pin passes it to the bias diode, whose mirrors
    set every tail. The supply current, the swings and the delays all scale
    with it. The diode reaches the tails through an 8 Mohm filter with a pole
-   near 4 kHz, which keeps the diode's flicker off every tail. A switch
-   shorts the filter while en is low and for 0.12 to 0.18 us after en rises,
-   so the tails start at once. Noise on ibias below that pole still reaches
+   near 4 kHz (a design value), which keeps the diode's flicker off every
+   tail. A switch shorts the filter while en is low and for 0.12 to 0.18 us
+   after en rises (hand runs of the bias block at the three corners, so
+   estimates), so the tails start at once. Noise on ibias below that pole still reaches
    every tail. While en is low, ibias is shorted to vss and carries the 50 uA at
    under 50 mV. Your source must therefore work down to about 0 V.
 
@@ -379,7 +380,8 @@ Integrators
    on ctl2, 20 pF in all. The zero near 3.2 MHz keeps the loop from
    overshooting while the interpolator's ladder hands part of each change
    over late, through its leg with the least current, and it leaves 2 to
-   5 mV of ripple on ctl2.
+   5 mV of ripple on ctl2 (read from the delay_step bench's ctl2 waveforms
+   of ``signoff sim`` runs on commit e2c477c, extracted core).
 
 Sense points
    Because the limiter's own output levels shift with the trim, equal

@@ -115,7 +115,7 @@ def deck_cells(path, root, seen=None):
     return cells
 
 
-def netlist_rule(config, bench, root):
+def netlist_rule(config, bench, root, pending=False):
     """How a bench's figure was simulated.
 
     signoff's own netlist column reads "schematic" for every row of a models
@@ -125,6 +125,7 @@ def netlist_rule(config, bench, root):
     extracted netlist, and those benches run the whole doubler or the delay
     path around it. Every other bench (limiter, xor) runs schematic blocks.
     The model bench runs the behavioural model against the extracted core.
+    A pending row may wait for a bench that is not built yet.
     """
     cells = {cell.get("name"): cell for cell in config.get("cell", [])}
     core = "extracted core" if cells.get("core", {}).get("extracted") else "schematic core"
@@ -132,6 +133,8 @@ def netlist_rule(config, bench, root):
         return f"model against {core}"
     benches = {entry.get("name"): entry for entry in config.get("bench", [])}
     if bench not in benches:
+        if pending:
+            return "not built yet"
         raise TableError(f"the configuration has no bench named {bench}")
     entry = benches[bench]
     if "deck" in entry:
@@ -193,9 +196,7 @@ def table_rows(config, limits, values, report, root):
         else:
             low = middle = high = "not measured"
         status = status_text(row, report, bool(numbers))
-        # a pending row may wait for a bench that is not built yet
-        built = bench == "model" or bench in {entry.get("name") for entry in config.get("bench", [])}
-        netlist = netlist_rule(config, bench, root) if built or not status.endswith("pending") else "not built yet"
+        netlist = netlist_rule(config, bench, root, status.endswith("pending"))
         lines.append([name + label, limit_text(row), low, middle, high, row.get("unit", ""), netlist, status])
     return lines
 

@@ -10,9 +10,9 @@ CASE = os.path.join(ROOT, "tests", "cases", "electrical")
 GENERATOR = os.path.join(ROOT, "doc", "electrical.py")
 
 
-def generate(folder, out, config=os.path.join(CASE, "damsel.toml")):
+def generate(folder, out, config=os.path.join(CASE, "damsel.toml"), root=CASE):
     command = [sys.executable, GENERATOR, "--run", "CI of commit 0000000", "--folder", str(folder),
-               "--config", str(config), "--root", CASE, "--out", str(out)]
+               "--config", str(config), "--root", str(root), "--out", str(out)]
     return subprocess.run(command, capture_output=True, text=True)
 
 
@@ -161,9 +161,7 @@ def with_unbuilt_row(tmp_path, pending):
     item = '{"name": "logic", "status": "fail", "text": "there is no [[bench]] named logic_bench yet"'
     item += ', "pending": "the logic is not built yet"}' if pending else "}"
     report.write_text(report.read_text().replace('    {"name": "cycles"', f"    {item},\n    {{\"name\": \"cycles\""))
-    command = [sys.executable, GENERATOR, "--run", "CI of commit 0000000", "--folder", str(case / "run"),
-               "--config", str(case / "damsel.toml"), "--root", str(case), "--out", str(tmp_path / "electrical.rst")]
-    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    return generate(case / "run", tmp_path / "electrical.rst", case / "damsel.toml", case)
 
 
 def test_pending_row_without_its_bench_is_not_built(tmp_path):
