@@ -1,12 +1,15 @@
 * DAMSEL bench harness
 
 * supplies and bias
-.param endc=0 restarted=0
+.param endc=0 restarted=0 tdrop=1 toff=1
 Vdd vdd 0 {vdd}
 Vload vload 0 {vdd}
 Ibias vdd ibias 50u
 * enable rises at ten; endc=1 holds it high for .op and .noise, restarted=1 for a whole transient
-Ven en 0 dc {vdd*endc} pwl(0 {vdd*restarted} {ten} {vdd*restarted} {ten+200p} {vdd})
+* After a restart, en drops at tdrop for toff, with 100 ps edges; the defaults keep it high.
+.param tfall={restarted ? tdrop : 1}
+Ven en 0 dc {vdd*endc} pwl(0 {vdd*restarted} {ten} {vdd*restarted} {ten+200p} {vdd}
++ {tfall} {vdd} {tfall+100p} 0 {tfall+100p+toff} 0 {tfall+200p+toff} {vdd})
 
 * clock through 50 ohm
 Rsource source clk_in 50

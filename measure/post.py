@@ -72,6 +72,46 @@ def settle(folder):
             ("output_duty_error_pct", abs(output - 0.5) * 100)]
 
 
+def still_or_duty(time, value, level, start, stop):
+    """Duty over whole cycles, or 0 or 1 for an output that stays on one side of level."""
+    inside = (time >= start) & (time <= stop)
+    if np.all(value[inside] > level):
+        return 1.0
+    if np.all(value[inside] <= level):
+        return 0.0
+    return waveform.duty(time, value, level, start, stop)
+
+
+def enable_drop(folder):
+    params = read_params(folder)
+    fin, vdd, drop, back, stop, count, swing = need(
+        params, "fin", "vdd", "tdrop", "treturn", "tstop", "count", "cml_swing")
+    time, wave = waveform.load(os.path.join(folder, "wave.txt"), ["limd", "outd", "cmos", "nbias"])
+
+    # take both duties over the last cycles, 1 us after en returns
+    start = stop - count / fin
+    limiter = still_or_duty(time, wave["limd"], 0.0, start, stop)
+    output = still_or_duty(time, wave["cmos"], vdd / 2, start, stop)
+
+    # count both outputs over whole input cycles from 0.3 us after en returns
+    begin = back + 0.3e-6
+    periods = np.floor((stop - begin) * fin + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"no whole input cycle between {begin} and {stop}")
+    end = begin + periods / fin
+    cml = waveform.cycles(time, wave["outd"], -swing, swing, begin, end) / periods
+    cmos = waveform.cycles(time, wave["cmos"], 0.1 * vdd, 0.9 * vdd, begin, end) / periods
+
+    # compare nbias with its settled level before the drop
+    before = waveform.mean(time, wave["nbias"], drop - count / fin, drop)
+    after = waveform.mean(time, wave["nbias"], start, stop)
+    return [("limiter_duty_error_pct", abs(limiter - 0.5) * 100),
+            ("output_duty_error_pct", abs(output - 0.5) * 100),
+            ("cml_cycle_ratio", cml), ("cmos_cycle_ratio", cmos),
+            ("cycle_ratio", cml), ("cycle_ratio", cmos),
+            ("nbias_shift_mv", (after - before) * 1e3)]
+
+
 def step(folder, column):
     params = read_params(folder)
     period, step_time, stop, window = need(params, "period", "tstep", "tstop", "window")
@@ -87,11 +127,7 @@ def supply(folder):
     params = read_params(folder)
     fin, stop, count = need(params, "fin", "tstop", "count")
     time, wave = waveform.load(os.path.join(folder, "wave.txt"), ["idd"])
-    start = stop - count / fin
-    inside = (time >= start) & (time <= stop)
-    grid = np.union1d(time[inside], [start, stop])
-    current = np.interp(grid, time, wave["idd"])
-    mean = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid)) / (stop - start)
+    mean = waveform.mean(time, wave["idd"], stop - count / fin, stop)
     # ngspice's source current flows into the positive node
     return [("idd_ma", -mean * 1e3)]
 
@@ -103,6 +139,7 @@ BENCHES = {
     "duty_step": lambda folder: step(folder, "ctl1"),
     "delay_step": lambda folder: step(folder, "ctl2"),
     "supply": supply,
+    "enable_drop": enable_drop,
 }
 
 

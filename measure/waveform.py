@@ -111,6 +111,19 @@ def spur_dbc(time, value, fin, count, stop, order):
     return 20 * np.log10(amplitude[2] / amplitude[order])
 
 
+def mean(time, value, start, stop):
+    """Time average between start and stop, by the trapezoid rule."""
+    if not start < stop:
+        raise MeasureError(f"empty window from {start} to {stop}")
+    slack = 1e-3 * (stop - start)
+    if start < time[0] - slack or stop > time[-1] + slack:
+        raise MeasureError(f"window {start} to {stop} lies outside the trace")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    sample = np.interp(grid, time, value)
+    return np.sum(0.5 * (sample[1:] + sample[:-1]) * np.diff(grid)) / (stop - start)
+
+
 def cycle_mean(time, value, period, start, stop):
     """Running mean over one period, sampled on a uniform grid from start + period to stop."""
     step = period / 64

@@ -5,7 +5,7 @@ import pytest
 
 from measure import post
 from measure.waveform import MeasureError
-from tests.test_waveform import FIN, PERIOD, doubled, pulses
+from tests.test_waveform import FIN, PERIOD, doubled, pulses, square
 
 
 def write(folder, params, columns):
@@ -90,6 +90,60 @@ def test_settle_duty_errors(tmp_path):
     named = figures(post.settle(str(tmp_path)))
     assert named["limiter_duty_error_pct"][0] == pytest.approx(0.4, abs=0.01)
     assert named["output_duty_error_pct"][0] == pytest.approx(1.0, abs=0.01)
+
+
+def drop_traces(cmos_edges, nbias_after=0.55):
+    """Limiter at 50.4% duty, CMOS output from cmos_edges, en back at 20 periods, 1 us more."""
+    back = 20 * PERIOD
+    stop = back + 1e-6
+    cycles = int(round(stop / PERIOD)) + 2
+    time, limiter = pulses(square(0.504, cycles), stop + 2 * PERIOD, low=-0.5, high=0.5, step=5e-12)
+    _, cmos = pulses(cmos_edges(cycles), stop + 2 * PERIOD, high=1.8, step=5e-12)
+    outd = (cmos / 1.8 - 0.5) * 0.6
+    nbias = np.where(time < back, 0.6, nbias_after)
+    params = {"fin": FIN, "vdd": 1.8, "tdrop": 10 * PERIOD, "treturn": back, "tstop": stop,
+              "count": 8, "cml_swing": 0.25}
+    return params, [time, limiter, outd, cmos, nbias]
+
+
+def test_enable_drop_known_figures(tmp_path):
+    params, columns = drop_traces(lambda cycles: doubled(0.49 * PERIOD / 2, 0.49 * PERIOD / 2, cycles))
+    write(tmp_path, params, columns)
+    named = figures(post.enable_drop(str(tmp_path)))
+    assert named["limiter_duty_error_pct"][0] == pytest.approx(0.4, abs=0.01)
+    assert named["output_duty_error_pct"][0] == pytest.approx(1.0, abs=0.01)
+    assert named["cycle_ratio"] == [2.0, 2.0]
+    assert named["nbias_shift_mv"][0] == pytest.approx(-50, abs=0.1)
+
+
+def test_enable_drop_counts_a_lost_cycle(tmp_path):
+    # one output pulse missing 0.5 us after en returns
+    lost = 20 * PERIOD + 0.5e-6 + 0.1e-9
+
+    def edges(cycles):
+        return [edge for edge in doubled(PERIOD / 4, PERIOD / 4, cycles) if abs(edge[0] - lost) > 1e-12]
+
+    params, columns = drop_traces(edges, nbias_after=0.62)
+    write(tmp_path, params, columns)
+    named = figures(post.enable_drop(str(tmp_path)))
+    assert named["cmos_cycle_ratio"][0] == pytest.approx(2 - 1 / 140, abs=1e-9)
+    assert named["cml_cycle_ratio"][0] == pytest.approx(2 - 1 / 140, abs=1e-9)
+    assert named["nbias_shift_mv"][0] == pytest.approx(20, abs=0.1)
+
+
+def test_enable_drop_still_output(tmp_path):
+    params, columns = drop_traces(lambda cycles: [])
+    write(tmp_path, params, columns)
+    named = figures(post.enable_drop(str(tmp_path)))
+    assert named["output_duty_error_pct"] == [50.0]
+    assert named["cycle_ratio"] == [0.0, 0.0]
+
+
+def test_enable_drop_fails_without_nbias(tmp_path):
+    params, columns = drop_traces(lambda cycles: doubled(PERIOD / 4, PERIOD / 4, cycles))
+    write(tmp_path, params, columns[:-1])
+    with pytest.raises(MeasureError):
+        post.enable_drop(str(tmp_path))
 
 
 def test_supply_mean_current(tmp_path):
