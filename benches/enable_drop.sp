@@ -7,15 +7,18 @@ DAMSEL enable drop bench
 .option klu
 .param fin=200e6 amp=0.4 duty=0.45 ten=5n
 * settle 1 us from enable, restart, lead in for 0.1 us, drop en for toff, run 1 us past its return
+* The run goes two input cycles beyond the measured window, so that an output edge that starts
+* inside the window also ends inside the trace.
 .param tsettled={ceil((ten + 1u)*fin)/fin} tlead=100n
 .param tdrop={tlead} toff=100n
 .param treturn={tdrop + toff + 200p}
-.param tstop={treturn + 1u}
+.param tmeasure={treturn + 1u} tstop={tmeasure + 2/fin}
 .csparam fin={fin}
 .csparam vdd={vdd}
 .csparam tsettled={tsettled}
 .csparam tdrop={tdrop}
 .csparam treturn={treturn}
+.csparam tmeasure={tmeasure}
 .csparam tstop={tstop}
 .include $ROOT/benches/restart.inc
 
@@ -32,7 +35,7 @@ echo "fin $&fin" > params.txt
 echo "vdd $&vdd" >> params.txt
 echo "tdrop $&tdrop" >> params.txt
 echo "treturn $&treturn" >> params.txt
-echo "tstop $&tstop" >> params.txt
+echo "tmeasure $&tmeasure" >> params.txt
 echo "count 8" >> params.txt
 echo "cml_swing 0.25" >> params.txt
 .endc

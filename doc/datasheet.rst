@@ -170,8 +170,9 @@ Bias
    with it. The diode reaches the tails through an 8 Mohm filter with a pole
    near 4 kHz (a design value), which keeps the diode's flicker off every
    tail. A switch shorts the filter while en is low and for 0.12 to 0.18 us
-   after en rises (hand runs of the bias block at the three corners, so
-   estimates), so the tails start at once. Noise on ibias below that pole still reaches
+   after every rise of en, however long en was low before it (hand runs of
+   the bias block at the three corners, so estimates), so the tails start at
+   once. Noise on ibias below that pole still reaches
    every tail. While en is low, ibias is shorted to vss and carries the 50 uA at
    under 50 mV. Your source must therefore work down to about 0 V.
 
@@ -186,6 +187,14 @@ Enable
    the limiter's duty and the output duty are taken 1 us after enable, at
    every corner, with 45% and 55% input duty. In the enable bench's run at tt
    (curve below) the loops settle well within that time.
+
+   You can drop en at any time. Each drop presets both loops again and
+   restarts the bias block's timer, so the next rise of en starts the doubler
+   as its first enable did. The project's enable_drop rows check this on the
+   doubler with its extracted core: en dropped after lock for 0.1 and 0.3 us at every corner
+   (45% input duty), and for 20 ns and 1 us at tt (55%), with the duty rows'
+   limits 1 us after en returns and two output cycles for every input cycle
+   from 0.3 us after it.
 
 Input
    Drive clk_in from a 50 ohm source. The pin is AC-coupled with a 20 ns time

@@ -294,7 +294,9 @@ Bias diode flicker on every tail
    1 pF timer trips an inverter after enable, so nbias starts from the diode
    as before. The clamp sits on the diode side and empties nbias through the
    closed gate, since on nbias its leakage at ff_hot would flow through the
-   filter. Disabling closes the gate at once through run.
+   filter. Disabling closes the gate at once through run, and an nfet
+   empties the timer while en is low, so every enable runs the whole
+   hand-over.
 
    These figures come from ``signoff sim`` on commit f95619e, extracted
    core, and the block-level ones from hand runs of the bias block alone,
@@ -386,6 +388,15 @@ Bias diode flicker on every tail
    diode 38 fs, so a larger resistor or more capacitance on nbias would
    lower it further, at the cost of area or start-up time. The CML output's
    added jitter at tt falls from 1239 to 1139 fs.
+
+Timer kept through a short disable
+   The timer's capacitor first emptied only back through its 0.27 Mohm
+   resistor, so after en had been low for less than about 0.3 us the timer
+   still read started when en rose. The bypass then stayed open, or opened
+   early, while nbias had been clamped to 0 V, and nbias came back only
+   through the 8 Mohm filter, so the tails stayed starved for tens of us. An
+   nfet on preset now empties the capacitor in a few ns, well before the
+   clamp reaches nbias. The enable_drop rows cover it.
 
 Slow bypass at ss_cold
    With nbias at 0.88 V under a 1.62 V supply, a transmission gate of w = 4

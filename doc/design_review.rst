@@ -10,6 +10,7 @@ netlists and by ``signoff sim`` runs of its own benches, added the cases
 numbered R3. A review of the circuit with its drawn core, by a clean-clone
 CI run, by reading the netlists, benches and measurement code, and by
 ``signoff sim`` runs on copies of the project, added the cases numbered R4.
+Runs that dropped en after lock added R5-1.
 
 .. list-table::
    :header-rows: 1
@@ -315,3 +316,9 @@ CI run, by reading the netlists, benches and measurement code, and by
      - ``edge_range``, ``xor_tail_headroom``, the project's own
        ``cml_f4_spur`` row, ``tests/test_electrical.py`` and
        ``tests/test_curves.py``
+   * - R5-1
+     - serious
+     - After en dropped for 20 ns to 0.3 us, the bias timer still read
+       started, the filter bypass was skipped and nbias stayed low.
+     - An nfet on preset empties the timer.
+     - ``enable_drop`` rows at every corner

@@ -85,7 +85,7 @@ def still_or_duty(time, value, level, start, stop):
 def enable_drop(folder):
     params = read_params(folder)
     fin, vdd, drop, back, stop, count, swing = need(
-        params, "fin", "vdd", "tdrop", "treturn", "tstop", "count", "cml_swing")
+        params, "fin", "vdd", "tdrop", "treturn", "tmeasure", "count", "cml_swing")
     time, wave = waveform.load(os.path.join(folder, "wave.txt"), ["limd", "outd", "cmos", "nbias"])
 
     # take both duties over the last cycles, 1 us after en returns

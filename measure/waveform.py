@@ -59,24 +59,28 @@ def duty(time, value, level, start, stop):
 
 
 def cycles(time, value, low, high, start, stop):
-    """Full-swing cycles: moves from below low to above high that complete in [start, stop).
+    """Full-swing cycles: moves from below low to above high whose crossing of high lies in [start, stop).
 
-    The state is followed from the start of the trace, so a window that opens
-    mid-edge neither loses nor gains a cycle.
+    The state is followed from the start of the trace, and each crossing of high is
+    interpolated between samples, so a window that opens or closes mid-edge neither
+    loses nor gains a cycle.
     """
     if not low < high:
         raise MeasureError("low threshold must lie below the high one")
     state = None
     count = 0
-    for t, v in zip(time, value):
-        if t >= stop:
-            break
+    for index, (t, v) in enumerate(zip(time, value)):
         if v < low:
             state = "low"
         elif v > high:
-            if state == "low" and t >= start:
-                count += 1
+            if state == "low":
+                before, level = time[index - 1], value[index - 1]
+                crossing = before + (high - level) * (t - before) / (v - level)
+                if start <= crossing < stop:
+                    count += 1
             state = "high"
+        if t >= stop:
+            break
     return count
 
 

@@ -23,6 +23,9 @@ xfilter reference nbias vss sky130_fd_pr__res_high_po w=0.35 l=8200 $ 8 Mohm int
 * Time the hand-over from enable
 xdelayr run delayed vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 0.27 Mohm, hand-over 0.12 to 0.18 us after enable
 xdelayc delayed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+* Empty the timer while disabled, so that every enable runs the whole hand-over. Through the
+* resistor alone a short disable would leave started high and skip the bypass.
+xrestart delayed preset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties 1 pF in a few ns, well before the clamp reaches nbias
 xwaitingp waiting delayed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, slow input
 xwaitingn waiting delayed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, slow input
 xstartedp started waiting vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -101,7 +101,7 @@ def drop_traces(cmos_edges, nbias_after=0.55):
     _, cmos = pulses(cmos_edges(cycles), stop + 2 * PERIOD, high=1.8, step=5e-12)
     outd = (cmos / 1.8 - 0.5) * 0.6
     nbias = np.where(time < back, 0.6, nbias_after)
-    params = {"fin": FIN, "vdd": 1.8, "tdrop": 10 * PERIOD, "treturn": back, "tstop": stop,
+    params = {"fin": FIN, "vdd": 1.8, "tdrop": 10 * PERIOD, "treturn": back, "tmeasure": stop,
               "count": 8, "cml_swing": 0.25}
     return params, [time, limiter, outd, cmos, nbias]
 

@@ -86,6 +86,19 @@ def test_cycles_window_on_an_edge(shift):
     assert waveform.cycles(time, value, 0.1, 0.9, start, start + 20 * PERIOD) == 40
 
 
+@pytest.mark.parametrize("end", ["start", "stop"])
+def test_cycles_window_between_crossing_and_sample(end):
+    # 50 ps samples, as the benches keep: each rise crosses 0.9 at 40 ps past its centre sample
+    time, value = pulses(doubled(PERIOD / 4, PERIOD / 4, 24), 24 * PERIOD, step=50e-12)
+    between = 0.1e-9 + 45e-12
+    if end == "stop":
+        # the rise at 22 periods crosses before the window closes, and is sampled after it
+        assert waveform.cycles(time, value, 0.1, 0.9, 0, between + 22 * PERIOD) == 45
+    else:
+        # the rise at 2 periods crosses before the window opens, and is sampled after it
+        assert waveform.cycles(time, value, 0.1, 0.9, between + 2 * PERIOD, 23.9 * PERIOD) == 43
+
+
 def test_cycles_skips_runt():
     edges = doubled(PERIOD / 4, PERIOD / 4, 10)
     time, value = pulses(edges, 10 * PERIOD)

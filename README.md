@@ -228,13 +228,14 @@ Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with 
 | core | Extracted core with quadrature CML drivers and its real loads, least XOR tail voltage (in `signoff/core.toml`) | 193 s |
 | model | The spur run beside the open-loop block runs on the same sample, then the model on their parameters (see Behavioural model) | 222 to 236 s |
 | model_blocks | The model bench's block runs alone, for `make sweep` | about 4 to 5.5 minutes, eight at once |
+| enable_drop | Settles from enable and restarts, leads in for 0.1 us, drops en for 20 ns to 1 us, then the duty of the limiter and out_cmos over the 8 cycles before 1 us after en returns, full-swing cycles on both outputs from 0.3 to 1 us after it, and nbias against its level before the drop | 155 to 177 s at tt, two runs at once; 7.3 minutes for all eight runs at once |
 | enable | Whole doubler from enable to 1.2 us, ctl1, ctl2 and both duties for the datasheet's curve; run by `make datasheet`, not by a row | 203 s at tt |
 
-The times from func to delay are wall times of single `signoff sim` runs of commits 8fba418 and 7a9d8d1 on the extracted core with its fingers joined, each beside about seven other ngspice processes on this project's 8-core machine, so read them as the cost of a run inside a full `signoff run`; the ranges cover the corners and points that were run. The limiter, xor and core times are user CPU seconds of one point at tt on commit 724b11f, before the core was joined. The model bench's times are wall times of `signoff sim` at ss_cold and ff_hot on commit 168397a, two runs at once, and the model_blocks times those of `make sweep` with eight runs at once; the enable bench's is one `signoff sim` run at tt on commit 1e71466. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step, delay_step and model, 3 xor runs, 2 jitter runs and 1 supply run. The decks keep only the nodes and the cycles that are measured.
+The times from func to delay are wall times of single `signoff sim` runs of commits 8fba418 and 7a9d8d1 on the extracted core with its fingers joined, each beside about seven other ngspice processes on this project's 8-core machine, so read them as the cost of a run inside a full `signoff run`; the ranges cover the corners and points that were run. The limiter, xor and core times are user CPU seconds of one point at tt on commit 724b11f, before the core was joined. The model bench's times are wall times of `signoff sim` at ss_cold and ff_hot on commit 168397a, two runs at once, and the model_blocks times those of `make sweep` with eight runs at once; the enable bench's is one `signoff sim` run at tt on commit 1e71466, and the enable_drop bench's come from `signoff sim` of the commit that added it. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step, delay_step and model, 3 xor runs, 2 jitter runs and 1 supply run, and the project's own enable_drop rows make 8 enable_drop runs. The decks keep only the nodes and the cycles that are measured.
 
 ### Restart from the settled loops
 
-The spur, step and supply benches settle the doubler from enable for 1 us, then restart it from where settling left it and lead in before they measure: 0.4 us for spur, duty_step and supply, 0.8 us for delay_step. Settling runs with a 100 ps step limit, half the cost of the benches' own 50 ps, and the lead-in runs at 50 ps. The restart holds 41 nodes at their settled values for the operating point: both integrators and the node behind the delay loop's zero, both sensing filters and the duty loop's replica, the input coupling, the limiter, the chain taps, the outputs and nbias, which is held at its mean over the last 40 ns of settling because its filter would keep any error for about 40 us (see `benches/restart.inc`). signoff keeps a run's mismatch sample across ngspice's reset, so settling and measuring see the same sample.
+The spur, step, supply and enable_drop benches settle the doubler from enable for 1 us, then restart it from where settling left it and lead in before they measure: 0.4 us for spur, duty_step and supply, 0.8 us for delay_step, and 0.1 us before en drops in enable_drop. Settling runs with a 100 ps step limit, half the cost of the benches' own 50 ps, and the lead-in runs at 50 ps. The restart holds 41 nodes at their settled values for the operating point: both integrators and the node behind the delay loop's zero, both sensing filters and the duty loop's replica, the input coupling, the limiter, the chain taps, the outputs and nbias, which is held at its mean over the last 40 ns of settling because its filter would keep any error for about 40 us (see `benches/restart.inc`). signoff keeps a run's mismatch sample across ngspice's reset, so settling and measuring see the same sample.
 
 The four thresholds restart at their operating-point values, which are their settled values, since each is a divider of vdd that enable does not switch. The core's inner nodes are left to the operating point, since the extracted core names them otherwise, and they kick ctl2 by a few mV at the restart. At ff_hot and 200 MHz that kick was still dying 0.4 us later, with ctl2 falling by 3.7% of the step's change over the 100 ns before the step, so delay_step waits 0.8 us, after which the drift read 0.8% (commit 7a9d8d1). The step benches print that drift as `pre_step_drift_pct`.
 
