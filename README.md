@@ -45,7 +45,7 @@ Every figure below comes from `.ci/run` on a clean clone of commit 345588c besid
 | interpolator_monotonic | 0 reversals | 0 | every corner | extracted core | met |
 | lock_slope (own row) | at least 0.7 | 0.74 | ss_cold | extracted core | met |
 
-The thinnest margins are supply_current (0.04 mA), delay_low_end (0.8 deg), edge_range (0.96 points), delay_high_end (2.1 deg) and xor_tail_headroom on the XOR's schematic (22 mV). The delay step at ff_hot and 200 MHz still creeps back by 11% of its change per us over its last 100 ns (`final_slope_pct_per_us`), through the interpolator's slow steering leg, which the delay loop's zero keeps from overshooting. The locked added_jitter row lists its three attempts as text under out_of_reach, while signoff reads each entry as the path of a record file, so signoff reports the row as an error and it stays open through `signoff/pending`.
+The thinnest margins are supply_current (0.04 mA), delay_low_end (0.8 deg), edge_range (0.96 points), delay_high_end (2.1 deg) and xor_tail_headroom on the XOR's schematic (22 mV). The delay step at ff_hot and 200 MHz still creeps back by 11% of its change per us over its last 100 ns (`final_slope_pct_per_us`), through the interpolator's slow steering leg, which the delay loop's zero keeps from overshooting. The locked added_jitter row names its attempt records, one file for each of its four attempts under `doc/attempts/`, and stays open through `signoff/pending`.
 
 ## Drawn core
 
