@@ -191,10 +191,10 @@ Enable
    You can drop en at any time. Each drop presets both loops again and
    restarts the bias block's timer, so the next rise of en starts the doubler
    as its first enable did. The project's enable_drop rows check this on the
-   doubler with its extracted core: en dropped after lock for 0.1 and 0.3 us at every corner
-   (45% input duty), and for 20 ns and 1 us at tt (55%), with the duty rows'
-   limits 1 us after en returns and two output cycles for every input cycle
-   from 0.3 us after it.
+   doubler with its extracted core. Their bench drops en after lock for 0.1
+   and 0.3 us at every corner (45% input duty) and for 20 ns and 1 us at tt
+   (55%), and the rows hold the duty rows' limits 1 us after en returns and
+   two output cycles for every input cycle from 0.3 us after it.
 
 Input
    Drive clk_in from a 50 ohm source. The pin is AC-coupled with a 20 ns time
