@@ -179,14 +179,24 @@ Bias
 Enable
    With en low every tail is off, ctl1 is preset to the trim reference (zero
    trim) and ctl2 to the tap 3 level (12/27 of vdd). out_cmos is then low and
-   out_p = out_n = vdd. Every bench raises en with vdd, ibias and clk_in
-   already present, and a start without an input clock was not simulated.
+   out_p = out_n = vdd.
+
+   Hold en low until vdd is within its range and ibias flows, and raise it
+   only with clk_in running. With en tied to vdd through the supply ramp the
+   loops are not preset and the bias filter's bypass is mistimed, which fails
+   the duty rows and can starve the tails or raise the supply current far
+   above 16 mA for tens of microseconds. Raised before the clock, en leaves
+   the output duty far from 50% 1 us after the clock starts at ss, 1.62 V
+   and 100 C.
+
    Both outputs give two full-swing cycles for every input cycle from 0.3 us
-   after enable, which the doubling rows check over 20 input cycles at every
-   corner. Wait 1 us before you rely on the duty and the spurs. The rows on
-   the limiter's duty and the output duty are taken 1 us after enable, at
-   every corner, with 45% and 55% input duty. In the enable bench's run at tt
-   (curve below) the loops settle well within that time.
+   after enable at the three corners of the corner table above, which the
+   doubling rows check over 20 input cycles. At ss, 1.62 V and 100 C with a
+   200 mV sine at 200 MHz, some input cycles still give one output cycle
+   0.3 us after enable. Wait 1 us before you rely on the duty and the spurs.
+   The rows on the limiter's duty and the output duty are taken 1 us after
+   enable, at every corner, with 45% and 55% input duty. In the enable
+   bench's run at tt (curve below) the loops settle well within that time.
 
    You can drop en at any time. Each drop presets both loops again and
    restarts the bias block's timer, so the next rise of en starts the doubler

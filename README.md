@@ -140,6 +140,8 @@ The model follows the fault within 0.4 dB, and the transistors' f_in spur falls 
 
 With en low every tail is off, both loops are preset (ctl1 to ref1, ctl2 to the tap 3 level), out_cmos is low and out_p = out_n = vdd.
 
+Hold en low until vdd is within its range and ibias flows, and raise it only with clk_in running, because with en tied to vdd through the supply ramp the loops are never preset and the bias filter's bypass is mistimed, and with en raised before the clock the output duty is still far from 50% 1 us after the clock starts at ss, 1.62 V and 100 C.
+
 ## Running it
 
 You need `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, Verilator 5, KLayout's Python module in `$PYTHON_EXE` and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
