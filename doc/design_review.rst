@@ -10,7 +10,6 @@ netlists and by ``signoff sim`` runs of its own benches, added the cases
 numbered R3. A review of the circuit with its drawn core, by a clean-clone
 CI run, by reading the netlists, benches and measurement code, and by
 ``signoff sim`` runs on copies of the project, added the cases numbered R4.
-Runs that dropped en after lock added R5-1.
 
 .. list-table::
    :header-rows: 1

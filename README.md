@@ -18,24 +18,24 @@ The duty loop senses the output of the first chain cell (d1), whose two levels s
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit 345588c beside `../shared`, with an empty HOME, on this project's 8-core machine otherwise idle. It took 1626 s in all, of which `signoff run signoff/damsel.toml` took 1499 s and `signoff run signoff/core.toml` 108 s. The core's verdict was `SIGNOFF PASS` and the doubler's `SIGNOFF OPEN`: lock passed, the three planted faults were caught (371 s), and spec is open only on the rows in `signoff/pending`, which are added_jitter and the divider mode's rows that are not built yet. Every top-level row simulates schematic blocks around the drawn core's C-only extraction with each transistor's fingers joined. signoff prints such a row as "met on the schematic", since the blocks outside the core are not drawn; the limiter and xor benches run those blocks' schematics alone. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The model rows compare the behavioural model with the extracted core on the same sample. Each figure is the worst over the corners, points and samples that its row runs. The datasheet, `doc/datasheet.rst`, gives each row's least, typical and greatest figure from an earlier run (see its table's title).
+Every figure below comes from `.ci/run` on a clean clone of commit 4037f15 beside `../shared`, with an empty HOME, on this project's 8-core machine otherwise idle. It took 4930 s of wall time and 556.6 minutes of user CPU time (`time`), of which `signoff run signoff/damsel.toml` took 4645 s and `signoff run signoff/core.toml` 239 s. That is about three times the 180 CPU-minutes that CI should take, and on a 2-core machine it would overrun CI's 120 minutes; the 62 spur runs alone took 217 minutes of run time, start to end of each run. The core's verdict was `SIGNOFF PASS` and the doubler's `SIGNOFF OPEN`: lock passed, the three planted faults were caught (748 s), and spec is open only on the rows in `signoff/pending`, which are added_jitter and the divider mode's rows that are not built yet. Every top-level row simulates schematic blocks around the drawn core's C-only extraction with each transistor's fingers joined. signoff prints such a row as "met on the schematic", since the blocks outside the core are not drawn; the limiter and xor benches run those blocks' schematics alone. The jitter figure is an estimate from .noise at the edge crossings, because ngspice has no periodic noise analysis and its devices are silent in transient. The model rows compare the behavioural model with the extracted core on the same sample. Each figure is the worst over the corners, points and samples that its row runs. The datasheet, `doc/datasheet.rst`, gives each row's least, typical and greatest figure from the same run.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | doubles_tt | 2 cycles per input cycle | 2 on both outputs | tt, whole input range | extracted core | met |
 | doubles_corners | 2 cycles per input cycle | 2 on both outputs | every corner | extracted core | met |
-| fin_spur | at least 26 dBc, 8 mismatch samples | 32.3 dBc | tt, 200 MHz, sample 7 | extracted core | met |
-| f4_spur | at least 26 dBc | 43.1 dBc | ff_hot at 100 C, 125 MHz | extracted core | met |
-| fin_spur_40 (stretch) | at least 40 dBc | 42.4 dBc | tt, 200 MHz | extracted core | met |
-| added_jitter | at most 600 fs | 1234 fs at tt, 1288 fs at ss_cold (estimate from .noise) | ss_cold, CML output | extracted core, split on its schematic | missed, out of reach, pending |
+| fin_spur | at least 26 dBc, 8 mismatch samples | 32.8 dBc | ff_hot, 200 MHz, sample 2 | extracted core | met |
+| f4_spur | at least 26 dBc | 42.9 dBc | ff_hot at -40 C, 200 MHz | extracted core | met |
+| fin_spur_40 (stretch) | at least 40 dBc | 41.4 dBc | tt, 200 MHz | extracted core | met |
+| added_jitter | at most 600 fs | 1235 fs at tt, 1288 fs at ss_cold (estimate from .noise) | ss_cold, CML output | extracted core, split on its schematic | missed, out of reach, pending |
 | limiter_duty | at most 0.5% | 0.335% | ff_hot, 125 MHz, 45% input | extracted core | met |
 | output_duty | at most 1% | 0.412% | ff_hot, 125 MHz, 55% input | extracted core | met |
 | output_duty_05 (stretch) | at most 0.5% | 0.412% | ff_hot, 125 MHz, 55% input | extracted core | met |
 | duty_loop_overshoot | at most 10% | 7.66% | ss_cold, 200 MHz | extracted core | met |
-| delay_loop_overshoot | at most 10% | 1.86% | ff_hot, 200 MHz | extracted core | met |
+| delay_loop_overshoot | at most 10% | 1.84% | ff_hot, 200 MHz | extracted core | met |
 | supply_current | at most 16 mA | 15.96 mA | tt | extracted core | met |
-| model_fin_spur | within 3 dB, 2 samples at tt | 1.51 dB (model 44.36 dBc, transistors 45.87 dBc) | tt, sample 2 | model against extracted core | met |
-| model_fin_level (own row) | at least 26 dBc | 44.4 dBc | tt, sample 2 | model | met |
+| model_fin_spur | within 3 dB, 2 samples at tt | 0.81 dB (model 38.02 dBc, transistors 37.20 dBc) | tt, sample 1 | model against extracted core | met |
+| model_fin_level (own row) | at least 26 dBc | 36.3 dBc | tt, sample 2 | model | met |
 | xor_tail_headroom | at least 0.2 V | 0.222 V on the XOR's schematic, 0.232 V on the extracted core | ss_cold | XOR schematic; extracted core in `signoff/core.toml` | met |
 | converter_tail_headroom (own row) | at least 0.2 V | 0.382 V on the schematic, 0.348 V on the extracted core | ss_cold | xor bench's schematic; core bench | met |
 | cml_f4_spur (own row) | at least 26 dBc | 30.7 dBc | ss_cold at 100 C, 200 MHz | extracted core | met |
@@ -44,6 +44,12 @@ Every figure below comes from `.ci/run` on a clean clone of commit 345588c besid
 | delay_high_end | at least 90 deg | 92.06 deg | ff_hot at -40 C, 125 MHz | extracted core | met |
 | interpolator_monotonic | 0 reversals | 0 | every corner | extracted core | met |
 | lock_slope (own row) | at least 0.7 | 0.74 | ss_cold | extracted core | met |
+| enable_drop_limiter_duty (own row) | at most 0.5%, 1 us after en returns | 0.132% | ff_hot, en low for 0.3 us, 45% input | extracted core | met |
+| enable_drop_output_duty (own row) | at most 1%, 1 us after en returns | 0.289% | ss_cold, en low for 0.1 us, 45% input | extracted core | met |
+| enable_drop_doubles (own row) | 2 cycles per input cycle from 0.3 us after en returns | 2 on both outputs | every corner, en low for 0.1 and 0.3 us | extracted core | met |
+| enable_drop_limiter_duty_tt (own row) | at most 0.5%, 1 us after en returns | 0.094% | tt, en low for 1 us, 55% input | extracted core | met |
+| enable_drop_output_duty_tt (own row) | at most 1%, 1 us after en returns | 0.172% | tt, en low for 20 ns, 55% input | extracted core | met |
+| enable_drop_doubles_tt (own row) | 2 cycles per input cycle from 0.3 us after en returns | 2 on both outputs | tt, en low for 20 ns and 1 us | extracted core | met |
 
 The thinnest margins are supply_current (0.04 mA), delay_low_end (0.8 deg), edge_range (0.96 points), delay_high_end (2.1 deg) and xor_tail_headroom on the XOR's schematic (22 mV). The delay step at ff_hot and 200 MHz still creeps back by 11% of its change per us over its last 100 ns (`final_slope_pct_per_us`), through the interpolator's slow steering leg, which the delay loop's zero keeps from overshooting. The locked added_jitter row names its attempt records, one file for each of its four attempts under `doc/attempts/`, and stays open through `signoff/pending`.
 
@@ -57,7 +63,7 @@ Each block is a stack of rows, with the met3 trunks of its nets in channels at b
 
 `make extract` draws the core, has `signoff extract` write Magic's C-only extraction to `build/extracted/core.spice`, and runs `layout/fingers.py` over it. Magic extracts every finger as a device of its own, 429 transistors against 147 in the schematic (LVS matches 193 devices, the others being resistors and capacitors), which doubled the cost of every closed-loop run (see the design notes). The script joins the fingers that share all four nets, width and length into one instance with m and the kit's mult parameter set to their count, so each finger keeps its width's model bin and the group keeps the mismatch of all its fingers, and it drops the 600 capacitors under 0.1 fF, which hold 28 of the 6409 fF. The joined netlist holds 191 transistor instances. `signoff/damsel.toml` simulates that joined netlist (`build/extracted/core.joined.spice`) in every top-level row; `signoff/core.toml` signs off the drawn core on Magic's own extraction.
 
-These figures come from `signoff run signoff/core.toml` in the CI run of commit 345588c (`.ci/run` on a clean clone with an empty HOME; core took 108 s there). `xor_tail_v` and `converter_tail_v` are taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
+These figures come from `signoff run signoff/core.toml` in the CI run of commit 4037f15 (`.ci/run` on a clean clone with an empty HOME; core took 239 s there). `xor_tail_v` and `converter_tail_v` are taken on the C-only extraction, with the limiter output and every tap driven through copies of the delay cell in quadrature at 200 MHz.
 
 | Check | Result |
 |---|---|
@@ -125,7 +131,7 @@ The divider fault reaches a figure of the model: the model bench reads the duty 
 | 2, without the fault | 50.03% | 39.65 dBc | 41.03 dBc | 1.38 |
 
 The rows without the fault come from the model bench of the release run of commit ba3fcad.
-The model follows the fault within 0.4 dB, and the transistors' f_in spur falls below the fin_spur row's 26 dBc as well. Since commit 345588c the faults check shows the model's own figure falling in CI: the `duty_divider_model` entry runs the model bench with the patch and must fail `model_fin_level`, and in the CI run named under Results the model's f_in spur with the patch read 23.47 and 24.06 dBc on the two samples, against 50.29 and 44.36 dBc without it. The same run caught the other two: edge_range fell to 1.64% and limiter_duty rose to 1.84%.
+The model follows the fault within 0.4 dB, and the transistors' f_in spur falls below the fin_spur row's 26 dBc as well. The faults check shows the model's own figure falling in CI: the `duty_divider_model` entry runs the model bench with the patch and must fail `model_fin_level`, and in the CI run named under Results the model's f_in spur with the patch read 24.97 and 20.60 dBc on samples 1 and 2 (the transistors' 25.03 and 21.12 dBc), against 38.02 and 36.32 dBc without it. The same run caught the other two: edge_range fell to 1.64% and limiter_duty rose to 1.84%.
 
 ## Ports
 
@@ -230,10 +236,10 @@ Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with 
 | core | Extracted core with quadrature CML drivers and its real loads, least XOR tail voltage (in `signoff/core.toml`) | 193 s |
 | model | The spur run beside the open-loop block runs on the same sample, then the model on their parameters (see Behavioural model) | 222 to 236 s |
 | model_blocks | The model bench's block runs alone, for `make sweep` | about 4 to 5.5 minutes, eight at once |
-| enable_drop | Settles from enable and restarts, leads in for 0.1 us, drops en for 20 ns to 1 us, then the duty of the limiter and out_cmos over the 8 cycles before 1 us after en returns, full-swing cycles on both outputs from 0.3 to 1 us after it, and nbias against its level before the drop | 155 to 177 s at tt, two runs at once; 7.3 minutes for all eight runs at once |
+| enable_drop | Settles from enable and restarts, leads in for 0.1 us, drops en for 20 ns to 1 us, then the duty of the limiter and out_cmos over the 8 cycles before 1 us after en returns, full-swing cycles on both outputs from 0.3 to 1 us after it, and nbias against its level before the drop | 335 to 392 s |
 | enable | Whole doubler from enable to 1.2 us, ctl1, ctl2 and both duties for the datasheet's curve; run by `make datasheet`, not by a row | 203 s at tt |
 
-The times from func to delay are wall times of single `signoff sim` runs of commits 8fba418 and 7a9d8d1 on the extracted core with its fingers joined, each beside about seven other ngspice processes on this project's 8-core machine, so read them as the cost of a run inside a full `signoff run`; the ranges cover the corners and points that were run. The limiter, xor and core times are user CPU seconds of one point at tt on commit 724b11f, before the core was joined. The model bench's times are wall times of `signoff sim` at ss_cold and ff_hot on commit 168397a, two runs at once, and the model_blocks times those of `make sweep` with eight runs at once; the enable bench's is one `signoff sim` run at tt on commit 1e71466, and the enable_drop bench's come from `signoff sim` of the commit that added it. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step, delay_step and model, 3 xor runs, 2 jitter runs and 1 supply run, and the project's own enable_drop rows make 8 enable_drop runs. The decks keep only the nodes and the cycles that are measured.
+The times from func to delay are wall times of single `signoff sim` runs of commits 8fba418 and 7a9d8d1 on the extracted core with its fingers joined, each beside about seven other ngspice processes on this project's 8-core machine, so read them as the cost of a run inside a full `signoff run`; the ranges cover the corners and points that were run. The limiter, xor and core times are user CPU seconds of one point at tt on commit 724b11f, before the core was joined. The model bench's times are wall times of `signoff sim` at ss_cold and ff_hot on commit 168397a, two runs at once, and the model_blocks times those of `make sweep` with eight runs at once; the enable bench's is one `signoff sim` run at tt on commit 1e71466, and the enable_drop bench's come from the CI run of commit 4037f15, each run beside seven other ngspice processes. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step, delay_step and model, 3 xor runs, 2 jitter runs and 1 supply run, and the project's own enable_drop rows make 8 enable_drop runs. The decks keep only the nodes and the cycles that are measured.
 
 ### Restart from the settled loops
 
