@@ -38,9 +38,13 @@ layout-image: layout
 	$(PYTHON_EXE) layout/render.py build/layout/core.gds doc/core_layout.png
 
 # Run the whole doubler at typical and print its figures
+# The spurs run even when the doubling run fails, since its divided rows give no value until the
+# divider is built; the target still exits with the doubling run's status.
 doubler: setup extract
-	signoff sim signoff/damsel.toml func --corner tt
-	signoff sim signoff/damsel.toml spur --corner tt --samples 0
+	@status=0; \
+	signoff sim signoff/damsel.toml func --corner tt || status=1; \
+	signoff sim signoff/damsel.toml spur --corner tt --samples 0 || status=1; \
+	exit $$status
 
 signoff: setup extract
 	@status=0; for config in $(CONFIGS); do \
