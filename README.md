@@ -160,7 +160,7 @@ Run the tests of the measurement code, the model, the finger joining and the dat
 
     make test
 
-Both commands install their Python packages (numpy, pytest, matplotlib) first; `make doubler` draws and extracts the core first, and `make test` builds the model with Verilator (`make model`). Until the divider mode is built, the doubling run's divided rows give no value, so `make doubler` prints them as not measured, runs the spurs, and then exits 1. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests and `make extract`.
+Both commands install their Python packages (numpy, pytest, matplotlib) first; `make doubler` draws and extracts the core first, and `make test` builds the model with Verilator (`make model`). Until the divider mode is built, the doubling run's divided rows give no value, so `make doubler` prints them as not measured, runs the spurs, and then fails. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests and `make extract`.
 
 Five longer runs stay out of CI and write their records, failures too, under `build/records/`:
 
