@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup test model layout extract layout-image doubler signoff startup jitter-check crossings mismatch sweep datasheet clean
+.PHONY: setup test model layout extract layout-image doubler signoff startup power-up jitter-check crossings mismatch sweep datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
@@ -56,6 +56,11 @@ signoff: setup extract
 startup: setup extract
 	mkdir -p build/records
 	bash tests/startup.sh | tee build/records/startup.txt
+
+# Ramp the supply with en held low, raise en after the stated hold and after shorter ones, and judge
+# the duty and supply rows' limits after it; JOBS runs at once (8)
+power-up: setup extract
+	bash tests/power_up.sh
 
 # Check the jitter estimate against transients with seeded noise
 jitter-check: setup extract

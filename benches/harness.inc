@@ -1,8 +1,9 @@
 * DAMSEL bench harness
 
 * supplies and bias
-.param endc=0 restarted=0 tdrop=1 toff=1
-Vdd vdd 0 {vdd}
+* vdd ramps from 0 V over tramp when it is set; the default keeps it at its value from the start.
+.param endc=0 restarted=0 tdrop=1 toff=1 tramp=0
+Vdd vdd 0 dc {vdd} pwl(0 {tramp > 0 ? 0 : vdd} {tramp > 0 ? tramp : 1} {vdd})
 Vload vload 0 {vdd}
 Ibias vdd ibias 50u
 * enable rises at ten; endc=1 holds it high for .op and .noise, restarted=1 for a whole transient

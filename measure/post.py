@@ -112,6 +112,33 @@ def enable_drop(folder):
             ("nbias_shift_mv", (after - before) * 1e3)]
 
 
+def power_up(folder):
+    params = read_params(folder)
+    fin, vdd, enable, at_duty, at_supply, count, supply_count = need(
+        params, "fin", "vdd", "ten", "tduty", "tsupply", "count", "supply_count")
+    time, wave = waveform.load(os.path.join(folder, "wave.txt"),
+                               ["limd", "outd", "cmos", "ctl1", "ctl2", "idd"])
+
+    # both loops' controls as en rises, from their presets
+    ctl1 = float(np.interp(enable, time, wave["ctl1"]))
+    ctl2 = float(np.interp(enable, time, wave["ctl2"]))
+
+    # take the duties over the last cycles before 1 us from enable
+    start = at_duty - count / fin
+    limiter = still_or_duty(time, wave["limd"], 0.0, start, at_duty)
+    output = still_or_duty(time, wave["cmos"], vdd / 2, start, at_duty)
+    cml = still_or_duty(time, wave["outd"], 0.0, start, at_duty)
+
+    # supply current over the last cycles before 1.5 us from enable
+    mean = waveform.mean(time, wave["idd"], at_supply - supply_count / fin, at_supply)
+    return [("ctl1_at_enable_v", ctl1), ("ctl2_at_enable_v", ctl2),
+            ("limiter_duty_error_pct", abs(limiter - 0.5) * 100),
+            ("output_duty_error_pct", abs(output - 0.5) * 100),
+            ("cml_duty_error_pct", abs(cml - 0.5) * 100),
+            # ngspice's source current flows into the positive node
+            ("idd_ma", -mean * 1e3)]
+
+
 def step(folder, column):
     params = read_params(folder)
     period, step_time, stop, window = need(params, "period", "tstep", "tstop", "window")
@@ -140,6 +167,7 @@ BENCHES = {
     "delay_step": lambda folder: step(folder, "ctl2"),
     "supply": supply,
     "enable_drop": enable_drop,
+    "power_up": power_up,
 }
 
 

@@ -146,6 +146,51 @@ def test_enable_drop_fails_without_nbias(tmp_path):
         post.enable_drop(str(tmp_path))
 
 
+def power_up_traces(cmos_edges):
+    """Limiter at 50.4% duty, CMOS output from cmos_edges, en up at 40 periods, 1.5 us more."""
+    enable = 40 * PERIOD
+    supply = enable + 1.5e-6
+    cycles = int(round(supply / PERIOD)) + 2
+    time, limiter = pulses(square(0.504, cycles), supply + 2 * PERIOD, low=-0.5, high=0.5, step=5e-12)
+    _, cmos = pulses(cmos_edges(cycles), supply + 2 * PERIOD, high=1.8, step=5e-12)
+    outd = (cmos / 1.8 - 0.5) * 0.6
+    # both controls ramp from 0 V, ctl1 to 0.9 V and ctl2 to 0.8 V at twice enable's time
+    ctl1 = np.clip(time / (2 * enable), 0, 1) * 0.9
+    ctl2 = np.clip(time / (2 * enable), 0, 1) * 0.8
+    # the current steps from 17 mA to 15 mA 1.2 us after enable
+    idd = np.where(time < enable + 1.2e-6, -17e-3, -15e-3)
+    params = {"fin": FIN, "vdd": 1.8, "tramp": 2e-8, "thold": enable - 2e-8, "ten": enable,
+              "tduty": enable + 1e-6, "tsupply": supply, "count": 8, "supply_count": 16}
+    return params, [time, limiter, outd, cmos, ctl1, ctl2, idd]
+
+
+def test_power_up_known_figures(tmp_path):
+    params, columns = power_up_traces(lambda cycles: doubled(0.49 * PERIOD / 2, 0.49 * PERIOD / 2, cycles))
+    write(tmp_path, params, columns)
+    named = figures(post.power_up(str(tmp_path)))
+    assert named["ctl1_at_enable_v"][0] == pytest.approx(0.45, abs=1e-3)
+    assert named["ctl2_at_enable_v"][0] == pytest.approx(0.4, abs=1e-3)
+    assert named["limiter_duty_error_pct"][0] == pytest.approx(0.4, abs=0.01)
+    assert named["output_duty_error_pct"][0] == pytest.approx(1.0, abs=0.01)
+    assert named["cml_duty_error_pct"][0] == pytest.approx(1.0, abs=0.01)
+    assert named["idd_ma"][0] == pytest.approx(15.0, abs=1e-3)
+
+
+def test_power_up_still_output(tmp_path):
+    params, columns = power_up_traces(lambda cycles: [])
+    write(tmp_path, params, columns)
+    named = figures(post.power_up(str(tmp_path)))
+    assert named["output_duty_error_pct"] == [50.0]
+    assert named["cml_duty_error_pct"] == [50.0]
+
+
+def test_power_up_fails_without_current(tmp_path):
+    params, columns = power_up_traces(lambda cycles: doubled(PERIOD / 4, PERIOD / 4, cycles))
+    write(tmp_path, params, columns[:-1])
+    with pytest.raises(MeasureError):
+        post.power_up(str(tmp_path))
+
+
 def test_supply_mean_current(tmp_path):
     time = np.linspace(0, 20 * PERIOD, 4001)
     current = -12e-3 - 3e-3 * np.sin(2 * np.pi * FIN * time)
