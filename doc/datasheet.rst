@@ -181,13 +181,29 @@ Enable
    trim) and ctl2 to the tap 3 level (12/27 of vdd). out_cmos is then low and
    out_p = out_n = vdd.
 
-   Hold en low until vdd is within its range and ibias flows, and raise it
-   only with clk_in running. With en tied to vdd through the supply ramp the
-   loops are not preset and the bias filter's bypass is mistimed, which fails
-   the duty rows and can starve the tails or raise the supply current far
-   above 16 mA for tens of microseconds. Raised before the clock, en leaves
-   the output duty far from 50% 1 us after the clock starts at ss, 1.62 V
-   and 100 C.
+   Hold en low for at least 1 us after vdd has settled within its range and
+   ibias flows, and raise it only with clk_in running. Raised sooner, en
+   leaves the duty far from 50% 1 us later and the supply current above
+   16 mA 1.5 us later, because the loops' presets follow ref1 and the
+   ladder's tap 3, which settle with the supply. In the runs of make
+   power-up (commit 95bfbff, extracted core), vdd rose from 0 V in 20 ns
+   with clk_in running. With en raised 20 ns after the ramp, ctl1 and ctl2
+   started from 0.146 and 0.051 V at ss, 1.62 V and -40 C, against 0.624
+   and 0.656 V with en raised 1 us after it, and the out_cmos duty error
+   1 us after enable was 12.1%; at tt the supply current 1.5 us after
+   enable was 16.23 mA. With en raised 0.5 us after the ramp, the limiter's
+   duty error 1 us after enable was 0.73% at ff, 1.98 V and 100 C with a
+   45% square at 125 MHz. With en raised 1 us after the ramp, every corner
+   held the duty rows' limits 1 us after enable with a sine and with 45% and
+   55% squares at 125 and 200 MHz (worst: limiter 0.41% and out_cmos 0.47%,
+   at ff, 1.98 V and 100 C and 125 MHz), and the supply current at tt
+   1.5 us after enable was 15.79 mA.
+
+   With en tied to vdd through the supply ramp the loops are not preset and
+   the bias filter's bypass is mistimed, which fails the duty rows and can
+   starve the tails or raise the supply current far above 16 mA for tens of
+   microseconds. Raised before the clock, en leaves the output duty far from
+   50% 1 us after the clock starts at ss, 1.62 V and 100 C.
 
    Both outputs give two full-swing cycles for every input cycle from 0.3 us
    after enable at the three corners of the corner table above, which the

@@ -146,7 +146,7 @@ The model follows the fault within 0.4 dB, and the transistors' f_in spur falls 
 
 With en low every tail is off, both loops are preset (ctl1 to ref1, ctl2 to the tap 3 level), out_cmos is low and out_p = out_n = vdd.
 
-Hold en low until vdd is within its range and ibias flows, and raise it only with clk_in running, because with en tied to vdd through the supply ramp the loops are never preset and the bias filter's bypass is mistimed, and with en raised before the clock the output duty is still far from 50% 1 us after the clock starts at ss, 1.62 V and 100 C.
+Hold en low for at least 1 us after vdd has settled within its range and ibias flows, and raise it only with clk_in running. Raised sooner, en leaves the duty far from 50% 1 us later and the supply current above 16 mA 1.5 us later, because the loops' presets follow ref1 and the ladder's tap 3, which settle with the supply (see Power-up below). With en tied to vdd through the supply ramp the loops are never preset and the bias filter's bypass is mistimed, and with en raised before the clock the output duty is still far from 50% 1 us after the clock starts at ss, 1.62 V and 100 C.
 
 ## Running it
 
@@ -162,19 +162,20 @@ Run the tests of the measurement code, the model, the finger joining and the dat
 
 Both commands install their Python packages (numpy, pytest, matplotlib) first; `make doubler` draws and extracts the core first, and `make test` builds the model with Verilator (`make model`). Until the divider mode is built, the doubling run's divided rows give no value, so `make doubler` prints them as not measured, runs the spurs, and then fails. `make signoff` runs every configuration in `signoff/` whole, which is what `.ci/run` does after the tests and `make extract`.
 
-Five longer runs stay out of CI and write their records, failures too, under `build/records/`:
+Six longer runs stay out of CI and write their records, failures too, under `build/records/`:
 
 | Command | What it runs | Record |
 |---|---|---|
 | `make startup` | The delay loop from each end of ctl2 at the slowest and fastest cells | `startup.txt` |
 | `make crossings` | The limiter, delay and xor benches and the doubling bench once at each corner crossing | `crossings.txt` |
 | `make mismatch` | The spur bench at tt and ss_cold, 200 MHz, over 30 mismatch samples of seed 1 on the schematic, and the 3 sigma f_in spur | `mismatch.txt` |
+| `make power-up` | The whole doubler from a 20 ns supply ramp with en held low, at every corner, with each input at the stated hold and shorter holds where they miss | `power_up.txt` |
 | `make jitter-check` | The jitter estimate against transients that carry seeded noise, at tt | `jitter_check.txt` |
 | `make sweep` | The model's block runs on 8 samples at each corner, then the model over 16 frequencies and 1000 mismatch samples at each corner | `sweep.txt`, and `build/sweep/CORNER.csv` |
 
 `make datasheet RUN_NAME="..."` redraws the datasheet's curves and table from a whole `signoff run` of `signoff/damsel.toml`, the sweep and one run of the enable bench (see the datasheet, `doc/datasheet.rst`).
 
-`signoff run` skips a bench that no row uses, so the `startup`, `jitter_check`, `model_blocks` and `enable` benches run only under their make targets. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
+`signoff run` skips a bench that no row uses, so the `startup`, `power_up`, `jitter_check`, `model_blocks` and `enable` benches run only under their make targets. The crossings are slow and cold (ss_cold at 1.62 V and -40 C), fast and hot at low supply (ff_hot at 1.62 V and 100 C), and passives against transistors: ss at 1.62 V and -40 C with low resistors and capacitors, and ff at 1.98 V and 100 C with high ones. The last two are corners of `tests/crossings.toml`, which includes `signoff/damsel.toml`, so `signoff run` of the locked configuration never sees them. Each crossing pins the supply and temperature, so a row that sweeps temperature runs once there.
 
 `make mismatch` draws with `signoff sim --seed 1`, which gives samples 10001 onwards, while CI's rows use samples 1 to 8. Run `make mismatch SAMPLES=2` to try the target quickly, and `JOBS=N` sets the runs at once for each corner (4). The spectrum gives the size of each sample's f_in spur but not its sign, so the record turns each figure into the pulse alternation that would give it on ideal edges, takes the RMS of that alternation over the samples as its sigma with the mean taken as zero, and states the spur at 3 sigma. It also lists the mean and sigma of the figures in dB.
 
@@ -190,6 +191,41 @@ Five longer runs stay out of CI and write their records, failures too, under `bu
 | fastest: ff, 1.98 V, -40 C | 125 MHz | 0.66 vdd | 0.29% |
 
 From the top of ctl2 at the slowest cells the delay starts beyond half the input period and ctl2 slews too slowly to lock within 1 us. The normal start from the tap 3 preset is held to 1% by the `output_duty` row.
+
+## Power-up
+
+`make power-up` ramps vdd from 0 V to the corner's value in 20 ns with clk_in (400 mV through 50 ohm) running from the start and en low, raises en a hold time after the ramp, and takes the limiter's, out_cmos's and the CML output's duty error over the 8 cycles before 1 us after en rises, and at tt with the 200 MHz sine, the supply row's input, the mean supply current over the 16 cycles before 1.5 us after it. It judges the duty rows' limits (0.5% and 1%) and the supply row's 16 mA, and fails when a run at the stated hold misses. On commit 95bfbff, with the extracted core (fingers joined):
+
+| Corner | Input | en low after the ramp | ctl1 and ctl2 as en rises | Limiter duty error | out_cmos duty error | CML duty error | Supply current | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| tt | 200 MHz sine | 1 us | 0.871 and 0.760 V | 0.040% | 0.223% | 0.131% | 15.79 mA | holds |
+| tt | 125 MHz sine | 1 us | 0.871 and 0.760 V | 0.088% | 0.141% | 0.260% | - | holds |
+| tt | 200 MHz, 45% square | 1 us | 0.871 and 0.760 V | 0.107% | 0.126% | 0.096% | - | holds |
+| tt | 200 MHz, 55% square | 1 us | 0.871 and 0.760 V | 0.059% | 0.086% | 0.034% | - | holds |
+| tt | 125 MHz, 45% square | 1 us | 0.871 and 0.760 V | 0.187% | 0.143% | 0.258% | - | holds |
+| tt | 125 MHz, 55% square | 1 us | 0.871 and 0.760 V | 0.054% | 0.123% | 0.190% | - | holds |
+| tt | 125 MHz, 45% square | 0.5 us | 0.817 and 0.623 V | 0.516% | 0.318% | 0.260% | - | missed: limiter duty error above 0.5% |
+| tt | 200 MHz sine | 20 ns | 0.235 and 0.076 V | 0.981% | 1.372% | 1.492% | 16.23 mA | missed: limiter duty error above 0.5%, out_cmos duty error above 1%, supply above 16 mA |
+| ss_cold | 200 MHz sine | 1 us | 0.624 and 0.656 V | 0.002% | 0.270% | 0.602% | - | holds |
+| ss_cold | 125 MHz sine | 1 us | 0.624 and 0.656 V | 0.051% | 0.220% | 0.002% | - | holds |
+| ss_cold | 200 MHz, 45% square | 1 us | 0.624 and 0.656 V | 0.056% | 0.316% | 0.450% | - | holds |
+| ss_cold | 200 MHz, 55% square | 1 us | 0.624 and 0.656 V | 0.049% | 0.276% | 0.504% | - | holds |
+| ss_cold | 125 MHz, 45% square | 1 us | 0.624 and 0.656 V | 0.119% | 0.226% | 0.009% | - | holds |
+| ss_cold | 125 MHz, 55% square | 1 us | 0.624 and 0.656 V | 0.055% | 0.231% | 0.019% | - | holds |
+| ss_cold | 125 MHz, 45% square | 0.5 us | 0.580 and 0.509 V | 0.418% | 0.699% | 0.472% | - | holds |
+| ss_cold | 200 MHz sine | 20 ns | 0.146 and 0.051 V | 0.888% | 12.127% | 11.628% | - | missed: limiter duty error above 0.5%, out_cmos duty error above 1% |
+| ff_hot | 200 MHz sine | 1 us | 1.106 and 0.861 V | 0.059% | 0.039% | 0.266% | - | holds |
+| ff_hot | 125 MHz sine | 1 us | 1.106 and 0.861 V | 0.152% | 0.465% | 0.448% | - | holds |
+| ff_hot | 200 MHz, 45% square | 1 us | 1.106 and 0.861 V | 0.206% | 0.066% | 0.325% | - | holds |
+| ff_hot | 200 MHz, 55% square | 1 us | 1.106 and 0.861 V | 0.114% | 0.036% | 0.340% | - | holds |
+| ff_hot | 125 MHz, 45% square | 1 us | 1.106 and 0.861 V | 0.414% | 0.426% | 0.421% | - | holds |
+| ff_hot | 125 MHz, 55% square | 1 us | 1.106 and 0.861 V | 0.110% | 0.465% | 0.498% | - | holds |
+| ff_hot | 125 MHz, 45% square | 0.5 us | 1.054 and 0.755 V | 0.732% | 0.706% | 0.826% | - | missed: limiter duty error above 0.5% |
+| ff_hot | 200 MHz sine | 20 ns | 0.344 and 0.116 V | 0.988% | 0.555% | 0.692% | - | missed: limiter duty error above 0.5% |
+
+The target runs holds of 20 ns, 0.5 us and 1 us. Single `signoff sim` runs of the same bench and post-processing, made before commit 95bfbff with the 200 MHz sine, gave at 0.2 us a limiter duty error of 0.64% and 16.09 mA at tt, an out_cmos duty error of 8.37% at ss_cold and a limiter duty error of 0.58% at ff_hot; at tt, 0.3 us gave 16.02 mA and 0.4 us 15.99 mA with both duties held. 0.5 us misses the limiter's limit at 125 MHz with the 45% square at tt and ff_hot, so 1 us is the least hold found, and the datasheet states it.
+
+While en is low, ctl1 follows ref1 and ctl2 follows the ladder's tap 3, and both references come up with the supply: at ss_cold ctl2 stood at 0.051, 0.509 and 0.656 V as en rose after 20 ns, 0.5 us and 1 us. Raised too soon, en starts the loops from low presets, and they slew while the doubler runs. In the 20 ns run at ss_cold, ctl2 was at 0.377 V 0.5 us after enable, 0.633 V at 1 us and 0.622 V at 1.5 us (waveforms of the runs above).
 
 ## Mismatch
 
@@ -237,6 +273,7 @@ Every bench drives clk_in through 50 ohm with 200 ps edges, loads out_cmos with 
 | model | The spur run beside the open-loop block runs on the same sample, then the model on their parameters (see Behavioural model) | 222 to 236 s |
 | model_blocks | The model bench's block runs alone, for `make sweep` | about 4 to 5.5 minutes, eight at once |
 | enable_drop | Settles from enable and restarts, leads in for 0.1 us, drops en for 20 ns to 1 us, then the duty of the limiter and out_cmos over the 8 cycles before 1 us after en returns, full-swing cycles on both outputs from 0.3 to 1 us after it, and nbias against its level before the drop | 335 to 392 s |
+| power_up | Whole doubler from 0 V: vdd ramped in 20 ns with clk_in running and en low, en raised after a hold, ctl1 and ctl2 as en rises, the duty of the limiter, out_cmos and the CML output over the 8 cycles before 1 us after en rises, and the mean vdd current over the 16 cycles before 1.5 us after it; run by `make power-up`, not by a row | about 6.6 minutes: 157.6 user CPU-minutes for the 24 runs of `make power-up` on commit 95bfbff, 20.9 minutes wall with eight at once |
 | enable | Whole doubler from enable to 1.2 us, ctl1, ctl2 and both duties for the datasheet's curve; run by `make datasheet`, not by a row | 203 s at tt |
 
 The times from func to delay are wall times of single `signoff sim` runs of commits 8fba418 and 7a9d8d1 on the extracted core with its fingers joined, each beside about seven other ngspice processes on this project's 8-core machine, so read them as the cost of a run inside a full `signoff run`; the ranges cover the corners and points that were run. The limiter, xor and core times are user CPU seconds of one point at tt on commit 724b11f, before the core was joined. The model bench's times are wall times of `signoff sim` at ss_cold and ff_hot on commit 168397a, two runs at once, and the model_blocks times those of `make sweep` with eight runs at once; the enable bench's is one `signoff sim` run at tt on commit 1e71466, and the enable_drop bench's come from the CI run of commit 4037f15, each run beside seven other ngspice processes. Rows that share a bench and a point share its run, so the locked rows make 62 spur runs, 20 func runs, 15 delay runs, 12 each of settle and limiter, 6 each of duty_step, delay_step and model, 3 xor runs, 2 jitter runs and 1 supply run, and the project's own enable_drop rows make 8 enable_drop runs. The decks keep only the nodes and the cycles that are measured.
@@ -274,5 +311,5 @@ The f_in and 4 f_in figures that the rows read agree within 0.7 dB. The CMOS f_i
 | model/ | The real-number SystemVerilog model of the doubler and its Verilator runner |
 | signoff/ | The configurations, the locked limits and the pending list |
 | layout/ | The core's layout script, its picture, and the finger joining of its extraction |
-| tests/ | Tests of `measure/`, the model, `layout/fingers.py` and the datasheet's generators, the start-up, crossing and mismatch runs, and the planted faults |
+| tests/ | Tests of `measure/`, the model, `layout/fingers.py` and the datasheet's generators, the start-up, power-up, crossing and mismatch runs, and the planted faults |
 | doc/ | The datasheet with its table and curve generators and curves, the design review and the design notes |
